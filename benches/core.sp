@@ -35,6 +35,6 @@ meas tran vx avg v(xschmitt.x) from=600n to=1.2u
 meas tran vy avg v(xschmitt.y) from=600n to=1.2u
 meas tran vb avg v(xschmitt.vb) from=600n to=1.2u
 echo "duty_core = $&duty"
-wrdata /tmp/core_wave.txt v(vcap) v(xschmitt.cmp) v(up) v(xschmitt.x) v(i0_add) v(ic_add)
+wrdata /tmp/core_wave.txt v(vcap) v(xschmitt.cmp) v(up) v(xschmitt.x) v(i0_add) v(xschmitt.a) v(xschmitt.b) v(xschmitt.c) v(xschmitt.cc)
 .endc
 .end

@@ -17,22 +17,22 @@ C {ipin.sym} 0 -60 0 0 {name=p8 lab=up}
 C {ipin.sym} 0 -40 0 0 {name=p9 lab=dn}
 C {opin.sym} 0 -20 0 0 {name=p10 lab=vcap}
 T {timing capacitor} 100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-T {four equal MIM units, 1.9 pF in all, sized for 19.8 MHz at code 64 with the trigger delay} 140 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
+T {four equal MIM units, 2.14 pF in all, sized for 19.8 MHz at code 64 with the trigger delay} 140 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=vcap}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 200 0 0 {name=C2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 200 0 0 {name=C2 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 0 {name=l3 lab=vcap}
 C {lab_pin.sym} 100 230 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C3 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C3 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 270 0 0 {name=l5 lab=vcap}
 C {lab_pin.sym} 100 330 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l7 lab=vcap}
 C {lab_pin.sym} 100 430 0 0 {name=l8 lab=VSS}
 T {charge source} 600 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M1 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {24 units: fixed part of Ic, 60 uA, set with Id for 50 % duty; the DAC adds the rest at ic_add} 640 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M1 l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twenty units: fixed part of Ic, 50 uA; the DAC adds the rest at ic_add} 640 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 100 0 0 {name=l9 lab=pb}
 C {lab_pin.sym} 620 70 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 620 100 0 1 {name=l11 lab=VDD}
@@ -56,8 +56,8 @@ C {lab_pin.sym} 620 370 0 1 {name=l22 lab=icd}
 C {lab_pin.sym} 620 400 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l24 lab=VSS}
 T {discharge sink} 1100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M5 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two units: fixed part of Id, 5 uA, set for 50 % duty with the trigger delays; the DAC adds the rest at id_add} 1140 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M5 l=2u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three units: fixed part of Id, 7.5 uA, so Id = Ic - 2 I1 - I0 at every code; the DAC adds the rest at id_add} 1140 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 100 0 0 {name=l25 lab=nb}
 C {lab_pin.sym} 1120 70 0 1 {name=l26 lab=id_add}
 C {lab_pin.sym} 1120 100 0 1 {name=l27 lab=VSS}
