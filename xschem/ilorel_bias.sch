@@ -1,0 +1,196 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias: V-to-I converter, five-transistor NMOS-input OTA driving a PMOS pass device into an rppd resistor} 0 -360 0 0 0.4 0.4 {}
+T {Iu = VREF/R with R = 60 kohm, and each unit device on pb or nb carries Iq = Iu/4} 0 -310 0 0 0.3 0.3 {}
+T {While nb is below the sense trip point (0.15 to 0.27 V over corners), su is high and MS4/MS5 draw 3 to 5 uA from pb} 0 -270 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 -180 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 0 -160 0 0 {name=p3 lab=VREF}
+C {ipin.sym} 0 -140 0 0 {name=p4 lab=EN}
+C {opin.sym} 0 -120 0 0 {name=p5 lab=pb}
+C {opin.sym} 0 -100 0 0 {name=p6 lab=nb}
+T {enable inverter} 0 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=EN}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 30 0 1 {name=l4 lab=enb}
+T {minimum size} 0 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 300 0 0 {name=l5 lab=EN}
+C {lab_pin.sym} 20 270 0 1 {name=l6 lab=enb}
+C {lab_pin.sym} 20 300 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 330 0 1 {name=l8 lab=VSS}
+T {narrow short NMOS, least leakage hot} 0 360 0 0 0.2 0.2 {}
+T {power-down clamps} 400 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l9 lab=EN}
+C {lab_pin.sym} 420 -30 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 420 0 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 420 30 0 1 {name=l12 lab=pb}
+T {pb to VDD with EN low} 400 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 300 0 0 {name=l13 lab=enb}
+C {lab_pin.sym} 420 270 0 1 {name=l14 lab=nb}
+C {lab_pin.sym} 420 300 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 330 0 1 {name=l16 lab=VSS}
+T {nb to VSS with EN low} 400 360 0 0 0.2 0.2 {}
+T {start-up branch} 800 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l17 lab=enb}
+C {lab_pin.sym} 820 -30 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 820 0 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 820 30 0 1 {name=l20 lab=su}
+T {weak pull-up, 0.2 to 0.35 uA} 800 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 300 0 0 {name=l21 lab=enb}
+C {lab_pin.sym} 820 270 0 1 {name=l22 lab=su}
+C {lab_pin.sym} 820 300 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 820 330 0 1 {name=l24 lab=VSS}
+T {holds su low with EN low} 800 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 300 0 0 {name=l25 lab=nb}
+C {lab_pin.sym} 1220 270 0 1 {name=l26 lab=su}
+C {lab_pin.sym} 1220 300 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1220 330 0 1 {name=l28 lab=VSS}
+T {nb sense, one NMOS unit} 1200 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 300 0 0 {name=l29 lab=su}
+C {lab_pin.sym} 1620 270 0 1 {name=l30 lab=pb}
+C {lab_pin.sym} 1620 300 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1620 330 0 1 {name=l32 lab=si}
+T {injector switch, short to leak little} 1600 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MS5 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l33 lab=EN}
+C {lab_pin.sym} 1620 570 0 1 {name=l34 lab=si}
+C {lab_pin.sym} 1620 600 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1620 630 0 1 {name=l36 lab=VSS}
+T {long channel sets 3 to 5 uA} 1600 660 0 0 0.2 0.2 {}
+T {OTA} 2000 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l37 lab=dm}
+C {lab_pin.sym} 2020 -30 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 2020 0 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 2020 30 0 1 {name=l40 lab=dm}
+T {PMOS unit, same Vsg as pb} 2000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 0 {name=l41 lab=dm}
+C {lab_pin.sym} 2420 -30 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 2420 0 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 2420 30 0 1 {name=l44 lab=pb}
+T {PMOS unit, same Vsg as pb} 2400 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 300 0 0 {name=l45 lab=fb}
+C {lab_pin.sym} 2020 270 0 1 {name=l46 lab=dm}
+C {lab_pin.sym} 2020 300 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 2020 330 0 1 {name=l48 lab=tail}
+T {feedback input, 4 um2 for offset} 2000 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 300 0 0 {name=l49 lab=VREF}
+C {lab_pin.sym} 2420 270 0 1 {name=l50 lab=pb}
+C {lab_pin.sym} 2420 300 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 2420 330 0 1 {name=l52 lab=tail}
+T {VREF input, matches M1} 2400 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 600 0 0 {name=l53 lab=EN}
+C {lab_pin.sym} 2220 570 0 1 {name=l54 lab=tail}
+C {lab_pin.sym} 2220 600 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 2220 630 0 1 {name=l56 lab=tl}
+T {tail switch, cuts leakage with EN low} 2200 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M5A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 900 0 0 {name=l57 lab=nb}
+C {lab_pin.sym} 2020 870 0 1 {name=l58 lab=tl}
+C {lab_pin.sym} 2020 900 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 2020 930 0 1 {name=l60 lab=VSS}
+T {tail, NMOS unit, 2.5 uA} 2000 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=M5B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 900 0 0 {name=l61 lab=nb}
+C {lab_pin.sym} 2420 870 0 1 {name=l62 lab=tl}
+C {lab_pin.sym} 2420 900 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 2420 930 0 1 {name=l64 lab=VSS}
+T {tail, NMOS unit, 2.5 uA} 2400 960 0 0 0.2 0.2 {}
+T {pass device and resistor} 2800 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=l65 lab=pb}
+C {lab_pin.sym} 2820 -30 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 2820 0 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 2820 30 0 1 {name=l68 lab=vr}
+T {pass, PMOS unit, Iu/4} 2800 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 0 0 0 {name=l69 lab=pb}
+C {lab_pin.sym} 3220 -30 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 3220 0 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 3220 30 0 1 {name=l72 lab=vr}
+T {pass, PMOS unit, Iu/4} 3200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MP3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 0 0 0 {name=l73 lab=pb}
+C {lab_pin.sym} 3620 -30 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 3620 0 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 3620 30 0 1 {name=l76 lab=vr}
+T {pass, PMOS unit, Iu/4} 3600 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MP4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 0 0 0 {name=l77 lab=pb}
+C {lab_pin.sym} 4020 -30 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 4020 0 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 4020 30 0 1 {name=l80 lab=vr}
+T {pass, PMOS unit, Iu/4} 4000 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=R1 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 270 0 0 {name=l81 lab=vr}
+C {lab_pin.sym} 2800 330 0 0 {name=l82 lab=r1}
+T {R unit, 15 kohm} 2840 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 300 0 0 {name=R2 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 270 0 0 {name=l83 lab=r1}
+C {lab_pin.sym} 3200 330 0 0 {name=l84 lab=r2}
+T {R unit, 15 kohm} 3240 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 300 0 0 {name=R3 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l85 lab=r2}
+C {lab_pin.sym} 3600 330 0 0 {name=l86 lab=r3}
+T {R unit, 15 kohm} 3640 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 300 0 0 {name=R4 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 270 0 0 {name=l87 lab=r3}
+C {lab_pin.sym} 4000 330 0 0 {name=l88 lab=VSS}
+T {R unit, 15 kohm} 4040 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4400 300 0 0 {name=RL w=1u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4400 270 0 0 {name=l89 lab=vr}
+C {lab_pin.sym} 4400 330 0 0 {name=l90 lab=fb}
+T {feedback link, about 0.3 kohm} 4440 360 0 0 0.2 0.2 {}
+T {The loop bench opens RL (m near zero) and breaks the loop at M1's gate} 4440 400 0 0 0.2 0.2 {}
+T {nb branch} 4800 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 0 0 0 {name=l91 lab=pb}
+C {lab_pin.sym} 4820 -30 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 4820 0 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 4820 30 0 1 {name=l94 lab=nb}
+T {PMOS unit, Iq} 4800 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 300 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 300 0 0 {name=l95 lab=nb}
+C {lab_pin.sym} 4820 270 0 1 {name=l96 lab=nb}
+C {lab_pin.sym} 4820 300 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 4820 330 0 1 {name=l98 lab=VSS}
+T {NMOS unit diode} 4800 360 0 0 0.2 0.2 {}
+T {estimated wire loads} 2800 740 0 0 0.25 0.25 {}
+C {capa.sym} 2800 800 0 0 {name=Cw1 m=1 value=8f}
+C {lab_pin.sym} 2800 770 0 0 {name=l99 lab=vr}
+C {lab_pin.sym} 2800 830 0 0 {name=l100 lab=VSS}
+C {capa.sym} 2900 800 0 0 {name=Cw2 m=1 value=2f}
+C {lab_pin.sym} 2900 770 0 0 {name=l101 lab=fb}
+C {lab_pin.sym} 2900 830 0 0 {name=l102 lab=VSS}
+C {capa.sym} 3000 800 0 0 {name=Cw3 m=1 value=3f}
+C {lab_pin.sym} 3000 770 0 0 {name=l103 lab=dm}
+C {lab_pin.sym} 3000 830 0 0 {name=l104 lab=VSS}
+C {capa.sym} 3100 800 0 0 {name=Cw4 m=1 value=2f}
+C {lab_pin.sym} 3100 770 0 0 {name=l105 lab=tail}
+C {lab_pin.sym} 3100 830 0 0 {name=l106 lab=VSS}
+C {capa.sym} 3200 800 0 0 {name=Cw5 m=1 value=5f}
+C {lab_pin.sym} 3200 770 0 0 {name=l107 lab=pb}
+C {lab_pin.sym} 3200 830 0 0 {name=l108 lab=VSS}
+C {capa.sym} 3300 800 0 0 {name=Cw6 m=1 value=4f}
+C {lab_pin.sym} 3300 770 0 0 {name=l109 lab=nb}
+C {lab_pin.sym} 3300 830 0 0 {name=l110 lab=VSS}
+C {capa.sym} 3400 800 0 0 {name=Cw7 m=1 value=2f}
+C {lab_pin.sym} 3400 770 0 0 {name=l111 lab=su}
+C {lab_pin.sym} 3400 830 0 0 {name=l112 lab=VSS}
