@@ -1,29 +1,41 @@
-* Schmitt trigger thresholds and delays
-vdd vdd 0 {vdd}
+* Schmitt trigger thresholds and edge delays
+* A slow triangle on the capacitor side gives the static thresholds, a fast one at the
+* oscillator's own slope (about 15 mV/ns) gives the delay of each edge from its threshold.
+vsup vdd 0 {vdd}
 ven en 0 {vdd}
-ipb pb 0 2.5u
-xdp pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-inb vdd nb 2.5u
-xdn nb nb 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-ii0 vdd i0_add 2.52u
-* slow triangle on the capacitor side: thresholds
-vramp vr 0 pwl(0 0.1 1u 0.1 5u 0.9 9u 0.1)
+vref vrsrc 0 {vref}
+rref vrsrc vref 10k
+cref vref 0 1p
+xbias vdd 0 vref en pb nb ilorel_bias
+xdac vdd 0 en pb nb 0 0 0 0 0 0 vdd ic_add id_add i0_add ilorel_trim_dac
+vramp vr 0 pwl(0 0.15 1u 0.15 5u 0.85 9u 0.15 10u 0.15 10.045u 0.85 10.1u 0.15 10.2u 0.15)
 vmeas vr vcap 0
 xschmitt vdd 0 en pb nb vcap i0_add up dn ilorel_schmitt
-xtcapload vdd 0 en pb nb ica ida up dn vcl ilorel_tcap
-vica ica 0 0.6
-vida ida 0 0.45
-vcl vcl 0 0.45
+xtcap vdd 0 en pb nb ic_add id_add up dn vload ilorel_tcap
+vload vload 0 0.45
+
 .control
-tran 2n 9u
-meas tran t_up_to_dn when v(dn)=0.6 rise=1
-meas tran t_dn_to_up when v(up)=0.6 rise=1 from=5u
-meas tran il2h find i(vmeas) at=t_up_to_dn
-meas tran ih2l find i(vmeas) at=t_dn_to_up
-let a = il2h*1e6
-let b = ih2l*1e6
-echo "il2h_ua = $&a"
-echo "ih2l_ua = $&b"
-wrdata /tmp/schmitt_wave.txt i(vmeas) v(xschmitt.cmp) v(xschmitt.x) v(xschmitt.y) v(dn)
+save i(vmeas) v(up) v(dn)
+tran 0.2n 10.2u
+
+* static thresholds
+meas tran tsa when v(dn)=0.6 rise=1
+meas tran tsb when v(up)=0.6 rise=1 from=5u to=9.9u
+meas tran ila find i(vmeas) at=tsa
+meas tran ilb find i(vmeas) at=tsb
+let il2h_ua = ila*1e6
+let ih2l_ua = ilb*1e6
+echo "il2h_ua = $&il2h_ua"
+echo "ih2l_ua = $&ih2l_ua"
+
+* delay of each edge at the oscillator slope
+meas tran tx1 when i(vmeas)=ila rise=1 from=9.95u
+meas tran ty1 when v(dn)=0.6 rise=1 from=9.95u
+meas tran tx2 when i(vmeas)=ilb fall=1 from=10.045u
+meas tran ty2 when v(up)=0.6 rise=1 from=10.045u
+let td_dn_ns = (ty1 - tx1)*1e9
+let td_up_ns = (ty2 - tx2)*1e9
+echo "td_dn_ns = $&td_dn_ns"
+echo "td_up_ns = $&td_up_ns"
 .endc
 .end
