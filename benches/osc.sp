@@ -1,4 +1,6 @@
-* Ilorel clock at code 64: frequency, duty, settling and supply current
+* Ilorel clock: frequency and supply current at code 64, duty and settling at codes 64 and 8
+* Code 8 is near where the fast corner trims; there the DAC supplies most of I0 and little of
+* Ic or Id, so an error on its gate line no longer cancels.
 .include benches/fixture.spice
 .param code=64
 
@@ -12,38 +14,46 @@ ren ensrc en 1k
 
 .control
 save v(clk) v(vdd) i(vsup)
-tran 0.1n 6u
+let pass = 0
+repeat 2
 
-* final frequency and duty over the last ten cycles
-meas tran tfa when v(clk)=0.6 rise=1 from=4.9u
-meas tran tfb when v(clk)=0.6 rise=11 from=4.9u
-let perfin = (tfb - tfa)/10
-let f_mhz = 1e-6/perfin
-echo "f_mhz = $&f_mhz"
-meas tran thigh integ v(clk) from=tfa to=tfb
-meas tran vdd_avg avg v(vdd) from=tfa to=tfb
-let duty_pct = 100*thigh/(vdd_avg*(tfb-tfa))
-echo "duty_pct = $&duty_pct"
+  tran 0.1n 6u
 
-* largest cycle error from 2 us after enable
-let k = 1
-let errmax = 0
-repeat 40
-  let kk = k
-  let kn = k + 1
-  meas tran tca when v(clk)=0.6 rise=$&kk from=2.5u
-  meas tran tcb when v(clk)=0.6 rise=$&kn from=2.5u
-  let err = abs((tcb - tca)/perfin - 1)*100
-  if err > errmax
-    let errmax = err
+  * final period and duty over the last ten cycles
+  meas tran tfa when v(clk)=0.6 rise=1 from=4.9u
+  meas tran tfb when v(clk)=0.6 rise=11 from=4.9u
+  let perfin = (tfb - tfa)/10
+  meas tran thigh integ v(clk) from=tfa to=tfb
+  meas tran vdd_avg avg v(vdd) from=tfa to=tfb
+  let duty_pct = 100*thigh/(vdd_avg*(tfb-tfa))
+  echo "duty_pct = $&duty_pct"
+
+  * largest cycle error from 2 us after enable
+  let k = 1
+  let errmax = 0
+  repeat 40
+    let kn = k + 1
+    meas tran tca when v(clk)=0.6 rise=$&k from=2.5u
+    meas tran tcb when v(clk)=0.6 rise=$&kn from=2.5u
+    let err = abs((tcb - tca)/perfin - 1)*100
+    if err > errmax
+      let errmax = err
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
-echo "settle_err_pct = $&errmax"
+  echo "settle_err_pct = $&errmax"
 
-* supply current, oscillator running
-meas tran isup avg i(vsup) from=tfa to=tfb
-let idd_ua = -isup*1e6
-echo "idd_ua = $&idd_ua"
+  * frequency and supply current at code 64 only
+  if const.pass = 0
+    let f_mhz = 1e-6/perfin
+    echo "f_mhz = $&f_mhz"
+    meas tran isup avg i(vsup) from=tfa to=tfb
+    let idd_ua = -isup*1e6
+    echo "idd_ua = $&idd_ua"
+    alterparam code = 8
+    reset
+  end
+  let const.pass[0] = const.pass + 1
+end
 .endc
 .end
