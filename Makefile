@@ -4,8 +4,9 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
 
-.PHONY: all netlists
+.PHONY: all netlists stimuli
 all: netlists
 
 netlists: $(NETLISTS)
@@ -15,3 +16,10 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# trim-code stimuli of the range benches
+STEPS := $(PYTHON) scripts/code_steps.py
+stimuli:
+	$(STEPS) 0,1,2,3,4,7,8,15,16,31,32,63,64,126,127 0,3.8,4.6,5.4,6.2,7.0,7.8,8.6,9.4,10.2,11.0,11.8,12.6,13.4,14.6 "codes bench trim bits" > benches/codes_bits.spice
+	$(STEPS) 15,16,31,32,63,64 0,3.8,4.6,5.8,6.6,7.8 "carries bench trim bits" > benches/carries_bits.spice
+	$(STEPS) 0,127 0,3.8 "ends bench trim bits" > benches/ends_bits.spice

@@ -1,38 +1,41 @@
-* Ilorel trim range and step: settled frequency at selected codes
+* Ilorel trim range and step: frequency at selected codes
+* One transient: EN rises at 10 ns and the DAC line settles for 3 us, then the code steps every
+* 0.8 us through 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127. Each code is measured over four
+* periods from 0.35 us after its step, once the DAC outputs have settled; code 126 follows the
+* largest jump and gets 1.2 us, measured from 0.75 us. The 0.1 ns step reads every code about
+* 0.2 % fast, the same at every code, so the steps and the range ends keep their meaning.
 .include benches/fixture.spice
-.param code=64
 
 * supply and enable through their source impedance
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
-ven ensrc 0 {vdd}
+ven ensrc 0 pwl(0 0 10n 0 10.2n {vdd})
 ren ensrc en 1k
 
-* start below the low threshold, so the trigger begins in the charge state
-.ic v(xosc.vcap)=0.2
+* code sequence
+.include benches/codes_bits.spice
 
 .control
 save v(clk)
-let clist = vector(15)
-compose clist values 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127
-let fl = clist*0
-let dl = clist*0
+tran 0.1n 15.4u
+
+* frequency and duty in each segment
+let fl = vector(15)*0
+let dl = vector(15)*0
+let starts = vector(15)
+compose starts values 3.35 4.15 4.95 5.75 6.55 7.35 8.15 8.95 9.75 10.55 11.35 12.15 12.95 14.15 14.95
 let i = 0
 repeat 15
-  let cc = clist[i]
-  alterparam code = $&cc
-  reset
-  tran 0.1n 0.85u
-  meas tran ta when v(clk)=0.6 rise=3
-  meas tran tb when v(clk)=0.6 rise=9
+  let ts = starts[i]*1e-6
+  meas tran ta when v(clk)=0.6 rise=1 from=$&ts
+  meas tran tb when v(clk)=0.6 rise=5 from=$&ts
   meas tran tf when v(clk)=0.6 fall=1 from=ta
-  let const.fl[i] = 6/(tb - ta)
-  let const.dl[i] = 100*(tf - ta)*6/(tb - ta)
-  let fnow = const.fl[i]
-  echo "code $&cc: $&fnow Hz"
+  let fl[i] = 4/(tb - ta)
+  let dl[i] = 100*(tf - ta)*4/(tb - ta)
+  let fnow = fl[i]
+  echo "segment $&i: $&fnow Hz"
   let i = i + 1
 end
-setplot const
 
 * range ends
 let f_low_mhz = fl[0]*1e-6
@@ -40,7 +43,7 @@ let f_high_mhz = fl[14]*1e-6
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 
-* adjacent steps
+* adjacent steps: 0-1 1-2 2-3 3-4 7-8 15-16 31-32 63-64 126-127
 let pairs = vector(9)
 compose pairs values 0 1 2 3 5 7 9 11 13
 let smax = 0

@@ -1,5 +1,5 @@
 * Ilorel bench fixture: reference, trim code, macro and clock load
-* The including deck provides the nodes vdd and en and the parameter code.
+* The including deck provides the nodes vdd and en and the trim-bit sources t0s to t6s.
 .include spice/ilorel.spice
 .include sg13g2_stdcell.spice
 
@@ -8,14 +8,7 @@ vref vrsrc 0 {vref}
 rref vrsrc vref 10k
 cref vref 0 1p
 
-* trim code from bench sources
-vt0 t0s 0 {vdd*(code%2)}
-vt1 t1s 0 {vdd*(floor(code/2)%2)}
-vt2 t2s 0 {vdd*(floor(code/4)%2)}
-vt3 t3s 0 {vdd*(floor(code/8)%2)}
-vt4 t4s 0 {vdd*(floor(code/16)%2)}
-vt5 t5s 0 {vdd*(floor(code/32)%2)}
-vt6 t6s 0 {vdd*(floor(code/64)%2)}
+* trim bits, each driven through 1 kohm from the sources t0s to t6s
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k

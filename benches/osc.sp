@@ -2,6 +2,7 @@
 * Code 8 is near where the fast corner trims; there the DAC supplies most of I0 and little of
 * Ic or Id, so an error on its gate line no longer cancels.
 .include benches/fixture.spice
+.include benches/code_dc.spice
 .param code=64
 
 * supply through its source impedance

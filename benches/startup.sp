@@ -1,5 +1,6 @@
 * Ilorel start-up on a 1 us supply ramp to the corner supply
 .include benches/fixture.spice
+.include benches/code_dc.spice
 .param code=64
 
 * supply ramps from zero in 1 us, EN tied to it

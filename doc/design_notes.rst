@@ -94,3 +94,83 @@ Mismatch samples failing the operating point
    The loop bench opens the 0.3 kohm break resistor by setting its m to 1e-9, and the kit scales
    resistor mismatch with 1/sqrt(m), so 5 of 16 samples blew up. Fixed by switching off that
    resistor's mismatch before opening it.
+
+Trim DAC
+--------
+
+Wrong threshold on wide single fingers
+   A single finger wider than 10 um got the wrong threshold from the kit's model. Every device is
+   split into fingers of 10 um or less.
+
+Output conductance of long NMOS
+   Plain cascodes on the long-channel NMOS outputs missed 0.5 % over the output voltage range at
+   0.2 V. Fixed with regulated cascodes.
+
+Mirror inputs in triode at low codes
+   The 127:1 range of the true and complement sums left the mirror inputs in triode at low codes,
+   with 17 to 29 % error at fast and 85 C. Fixed with about 1.4 uA of standing current into each
+   mirror input, removed again at the outputs.
+
+Boost end sensed as a current
+   Gate-drain charge of the long units during the boost (several uA) corrupted a current-sensed
+   end of boost and added a right-half-plane zero. Fixed with a voltage comparator against a
+   resistor-and-diode reference, with the line loop's crossover kept near 0.3 to 0.4 MHz.
+
+Body effect in the reference diode
+   Fixed by tying its well to its source.
+
+Comparator sense node pumped by a long gate
+   Fixed with a cascode and switch; that comparator was later replaced.
+
+Slow-corner settling of 1.1 to 1.3 us
+   Charge from the reference device on reconnection, and disturbance of pb, slowed settling. A
+   stand-in unit now feeds the reference node during the boost, the reference device dumps into the
+   true node and reconnects through a transmission gate, and gated branches keep their gates on pb
+   and switch their drains. Settling at slow is 0.82 to 0.88 us.
+
+NMOS pass switch at 0.55 V
+   It failed at slow; replaced with a transmission gate.
+
+Regulator amplifiers unstable with 16 um loads
+   Fixed with short loads. The PMOS-side regulator could not swing low enough, so the PMOS
+   outputs use plain wide-swing cascodes, made wider.
+
+Cascode bias lines took about 2 us
+   Fixed with more generator current and extra current during the boost.
+
+PMOS mirror gates slow at code 8
+   Fixed by pulling them low when off.
+
+Loop break with the wrong sign
+   A break at the OTA input left a path closed. The break moved to the reference device's gate.
+
+Charge noise through a measuring source
+   Output currents measured straight through a voltage source showed a few % of artefacts; the
+   benches feed the outputs through series resistors.
+
+Supply current over budget
+   The DAC draws about 41 uA at typical against the 25 uA of the plan, about 11 uA of it in the
+   output stages' standing currents and mirrors. The macro still meets its 200 uA row (see the
+   results table); the DAC's own budget is not met.
+
+Whole circuit
+-------------
+
+DAC operating point does not converge at some codes
+   With the DAC's boost latch and regulated outputs, a DC operating point of the macro with EN high
+   converged at codes 0 to 8, 64, 96 and 112 but not at 15, 120, 126 or 127, and not the same way
+   at every corner. The range benches therefore start every run from EN low, let the DAC line
+   settle for 3 us, and step the code with real edges. This costs about 3 us of simulation a run.
+
+Timestep failure with decoded trim bits
+   Trim bits decoded from one code voltage with floor() in behavioural sources stepped without a
+   breakpoint, and a 0.2 ns maximum step failed with "timestep too small". The benches now drive
+   each bit from its own piecewise-linear source with 0.1 ns edges and keep a 0.1 ns maximum step.
+
+Range short at the slow corner
+   With every current scaled by VREF/R, the slow corner (wcs resistor and capacitor, ss devices)
+   runs about 1.56 times slower than the fast corner at the same code, against 1.49 from R and C
+   alone, because the trigger delay is longer at slow. The trim span at slow is about 1.46. Code
+   127 at slow reaches about 18.1 MHz (a single run of the ends bench), not 20 MHz. Scaling the
+   DAC up would take the largest step past 0.4 %; the fix is a shorter, corner-independent trigger
+   delay.
