@@ -1,0 +1,63 @@
+Ilorel settled frequency point
+* template for scripts/trim_bench.py, which fills the fields between at signs
+.include @header@
+.include @netlist@
+.include @top@
+
+* operating point, after the header so that it wins
+.temp @temp@
+.param vdd=@vdd@
+
+* supply, reference through its filter, enable
+vdd VDD 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source VREF 10k
+cref VREF 0 1p
+ven en_source 0 {vdd}
+ren en_source EN 1k
+
+* trim code from logic-level sources
+vt0 t0_source 0 @t0@
+rt0 t0_source T0 1k
+vt1 t1_source 0 @t1@
+rt1 t1_source T1 1k
+vt2 t2_source 0 @t2@
+rt2 t2_source T2 1k
+vt3 t3_source 0 @t3@
+rt3 t3_source T3 1k
+vt4 t4_source 0 @t4@
+rt4 t4_source T4 1k
+vt5 t5_source 0 @t5@
+rt5 t5_source T5 1k
+vt6 t6_source 0 @t6@
+rt6 t6_source T6 1k
+
+xosc VDD 0 VREF EN T0 T1 T2 T3 T4 T5 T6 CLK ilorel
+
+* next stage and its wire
+xload clk_load CLK VDD 0 sg13g2_buf_8
+cclk CLK 0 50f
+
+* temperature the simulator applies
+btemp temp_sense 0 v=temper
+
+* start the ramp mid-swing to skip the first charge from 0 V
+.ic v(xosc.vcap)=0.3
+
+.control
+set num_threads=1
+set numdgt=10
+save CLK VDD vref_source temp_sense
+tran @step@ @stop@
+meas tran edge_first when v(CLK)=@threshold@ rise=@first_edge@
+meas tran edge_last when v(CLK)=@threshold@ rise=@last_edge@
+meas tran temp_run find v(temp_sense) at=1n
+meas tran vdd_run find v(VDD) at=1n
+meas tran vref_run find v(vref_source) at=1n
+let f_hz = (@last_edge@ - @first_edge@) / (edge_last - edge_first)
+let temp_seen = temp_run
+let vdd_seen = vdd_run
+let vref_seen = vref_run
+print f_hz temp_seen vdd_seen vref_seen
+.endc
+.end

@@ -1,0 +1,103 @@
+"""ngspice runs and figure parsing"""
+
+import math
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+
+# ngspice exits 0 after most of these, so the log is the only witness
+FAILURE_PATTERNS = [
+    re.compile(r"^\s*(error|fatal)\b(?!\s*=)", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"\bfailed!"),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"interrupted due to error", re.IGNORECASE),
+    re.compile(r"no such (vector|command)", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
+    re.compile(r"^\s*undefined parameter", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"unable to (open input file|find definition of model)", re.IGNORECASE),
+    re.compile(r"could not find include file", re.IGNORECASE),
+    re.compile(r"too (few|many) parameters for subcircuit", re.IGNORECASE),
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class FigureError(ValueError):
+    pass
+
+
+@dataclass
+class RunResult:
+    log: str
+    cpu_s: float
+
+
+def children_cpu_s() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def check_log(text: str, source: str = "ngspice log") -> None:
+    """Raise SpiceError when the log shows a failed run."""
+    for pattern in FAILURE_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            start = text.rfind("\n", 0, match.start()) + 1
+            end = text.find("\n", match.end())
+            line = text[start:end if end >= 0 else len(text)].strip()
+            raise SpiceError(f"{source}: {line}")
+
+
+def run_ngspice(deck: Path, log: Path, ngspice: str = "ngspice") -> RunResult:
+    """Run one deck in batch mode beside itself, keep its log and CPU time."""
+    deck = Path(deck)
+    log = Path(log)
+    before = children_cpu_s()
+    with open(log, "w") as handle:
+        process = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent,
+                                 stdin=subprocess.DEVNULL, stdout=handle,
+                                 stderr=subprocess.STDOUT)
+    cpu_s = children_cpu_s() - before
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"{deck.name}: ngspice exited with {process.returncode}, see {log}")
+    check_log(text, str(log))
+    return RunResult(log=text, cpu_s=cpu_s)
+
+
+def parse_figures(text: str) -> dict:
+    """Collect every 'name = value' line as name -> list of raw value strings."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+def figure(figures: dict, name: str) -> float:
+    """One finite number printed exactly once under name."""
+    values = figures.get(name)
+    if not values:
+        raise FigureError(f"figure {name} was not printed")
+    if len(values) > 1:
+        raise FigureError(f"figure {name} was printed {len(values)} times")
+    raw = values[0]
+    try:
+        value = float(raw)
+    except ValueError:
+        raise FigureError(f"figure {name} is not a number: {raw!r}") from None
+    if not math.isfinite(value):
+        raise FigureError(f"figure {name} is not finite: {raw!r}")
+    return value
+
+
+def format_figure(name: str, value: float) -> str:
+    return f"{name} = {value:.6g}"

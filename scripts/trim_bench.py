@@ -1,0 +1,224 @@
+"""Ilorel trim command bench"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice_run  # noqa: E402
+import trim_search  # noqa: E402
+
+PROJECT = Path(__file__).resolve().parents[1]
+TEMPLATE = Path("benches/trim_point.sp")
+TOP_LEVEL = Path("spice/ilorel.spice")
+
+TARGET_HZ = 20e6
+SUPPLIES = (1.08, 1.2, 1.32)
+TEMPERATURES = (0.0, 27.0, 85.0)
+
+# four periods to settle, then six rising edges (five periods) measured
+FIRST_EDGE = 5
+LAST_EDGE = 10
+STOP_S = 0.6e-6
+STEP_S = 0.1e-9
+
+PLACEHOLDER = re.compile(r"@([a-z0-9_]+)@")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    vref: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def number_from(environment, key):
+    raw = environment.get(key)
+    if raw is None or raw.strip() == "":
+        raise BenchError(f"{key} is not set")
+    try:
+        value = float(raw)
+    except ValueError:
+        raise BenchError(f"{key} is not a number: {raw!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{key} is not finite: {raw!r}")
+    return value
+
+
+def corner_from(environment) -> Corner:
+    """Read the corner that signoff hands to a command bench."""
+    paths = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = environment.get(key, "")
+        if not value:
+            raise BenchError(f"{key} is not set")
+        paths[key] = Path(value)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not paths[key].is_file():
+            raise BenchError(f"{key} names no file: {paths[key]}")
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
+        if not environment.get(key):
+            raise BenchError(f"{key} is not set")
+    return Corner(name=environment["SIGNOFF_CORNER"],
+                  process=environment["SIGNOFF_PROCESS"],
+                  vdd=number_from(environment, "SIGNOFF_VDD"),
+                  temp=number_from(environment, "SIGNOFF_TEMP"),
+                  seed=environment.get("SIGNOFF_SEED", ""),
+                  vref=number_from(environment, "SIGNOFF_VREF"),
+                  folder=paths["SIGNOFF_DIR"],
+                  header=paths["SIGNOFF_HEADER"],
+                  netlist=paths["SIGNOFF_NETLIST"])
+
+
+def code_levels(code: int, bits: int = trim_search.BITS) -> list:
+    """Source values for T0 (LSB) up to the top bit."""
+    if not 0 <= code < (1 << bits):
+        raise ValueError(f"code {code} is outside 0 to {(1 << bits) - 1}")
+    return ["{vdd}" if code >> bit & 1 else "0" for bit in range(bits)]
+
+
+def render(template: str, fields: dict) -> str:
+    """Fill @name@ fields; a field left over or missing is an error."""
+    def substitute(match):
+        name = match.group(1)
+        if name not in fields:
+            raise BenchError(f"template field @{name}@ has no value")
+        return str(fields[name])
+    return PLACEHOLDER.sub(substitute, template)
+
+
+def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float) -> str:
+    fields = {
+        "header": corner.header.resolve(),
+        "netlist": corner.netlist.resolve(),
+        "top": top.resolve(),
+        "temp": f"{temp:g}",
+        "vdd": f"{vdd:g}",
+        "threshold": f"{vdd / 2:g}",
+        "first_edge": FIRST_EDGE,
+        "last_edge": LAST_EDGE,
+        "step": f"{STEP_S:g}",
+        "stop": f"{STOP_S:g}",
+    }
+    for bit, level in enumerate(code_levels(code)):
+        fields[f"t{bit}"] = level
+    return render(template, fields)
+
+
+def read_point(log: str, vdd: float, temp: float, vref: float) -> float:
+    """Settled frequency of one point, after checking its operating point."""
+    figures = spice_run.parse_figures(log)
+    frequency = spice_run.figure(figures, "f_hz")
+    temp_seen = spice_run.figure(figures, "temp_seen")
+    vdd_seen = spice_run.figure(figures, "vdd_seen")
+    vref_seen = spice_run.figure(figures, "vref_seen")
+    if frequency <= 0:
+        raise spice_run.FigureError(f"f_hz is not positive: {frequency}")
+    if abs(temp_seen - temp) > 1e-3:
+        raise BenchError(f"ran at {temp_seen} C instead of {temp} C")
+    if abs(vdd_seen - vdd) > 1e-6:
+        raise BenchError(f"ran at {vdd_seen} V instead of {vdd} V")
+    if abs(vref_seen - vref) > 1e-6:
+        raise BenchError(f"reference was {vref_seen} V instead of {vref} V")
+    return frequency
+
+
+def drift_conditions(trim_vdd: float, trim_temp: float) -> list:
+    return [(vdd, temp) for temp in TEMPERATURES for vdd in SUPPLIES
+            if not (math.isclose(vdd, trim_vdd) and math.isclose(temp, trim_temp))]
+
+
+def drift_pct(frequency: float, trimmed: float) -> float:
+    return (frequency / trimmed - 1) * 100
+
+
+def error_pct(frequency: float, target: float = TARGET_HZ) -> float:
+    return (frequency / target - 1) * 100
+
+
+class PointRunner:
+    """Simulates settled points one after another and remembers each result."""
+
+    def __init__(self, corner: Corner, template: Path, top: Path):
+        if not top.is_file():
+            raise BenchError(f"top level not found: {top}")
+        self.corner = corner
+        self.template = template.read_text()
+        self.top = top
+        self.results = {}
+        self.cpu_s = []
+
+    def frequency(self, code: int, vdd: float, temp: float) -> float:
+        key = (code, round(vdd, 6), round(temp, 6))
+        if key in self.results:
+            return self.results[key]
+        stem = f"point_code{code}_{vdd:.2f}v_{temp:g}c".replace(".", "p")
+        deck = self.corner.folder / f"{stem}.sp"
+        deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp))
+        run = spice_run.run_ngspice(deck, self.corner.folder / f"{stem}.log")
+        frequency = read_point(run.log, vdd, temp, self.corner.vref)
+        self.cpu_s.append(run.cpu_s)
+        self.results[key] = frequency
+        print(f"trim: code {code} at {vdd:g} V and {temp:g} C gives {frequency / 1e6:.5f} MHz"
+              f" ({run.cpu_s:.1f} s of CPU)", flush=True)
+        return frequency
+
+
+def run(corner: Corner, template: Path, top: Path) -> list:
+    """Trim at the corner's supply and temperature, then drift; returns figure lines."""
+    runner = PointRunner(corner, template, top)
+    print(f"trim: corner {corner.name}, process {corner.process}, seed {corner.seed or 'none'},"
+          f" trimmed at {corner.vdd:g} V and {corner.temp:g} C", flush=True)
+
+    # search at the trim condition
+    result = trim_search.search(lambda code: runner.frequency(code, corner.vdd, corner.temp))
+    for code, count in result.visits:
+        print(f"trim: counted code {code}: {count} cycles", flush=True)
+    trimmed = runner.frequency(result.code, corner.vdd, corner.temp)
+    print(f"trim: code {result.code} chosen, {trimmed / 1e6:.5f} MHz", flush=True)
+
+    # drift at every other supply and temperature
+    drifts = []
+    for vdd, temp in drift_conditions(corner.vdd, corner.temp):
+        drifts.append(drift_pct(runner.frequency(result.code, vdd, temp), trimmed))
+
+    lines = [f"code = {result.code}",
+             spice_run.format_figure("f_trim_mhz", trimmed / 1e6),
+             spice_run.format_figure("error_pct", error_pct(trimmed))]
+    lines += [spice_run.format_figure("drift_pct", value) for value in drifts]
+    lines.append(spice_run.format_figure("point_cpu_s", sum(runner.cpu_s) / len(runner.cpu_s)))
+    return lines
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Trim search and drift at one signoff corner")
+    parser.add_argument("--root", type=Path, default=PROJECT, help="project root holding the template and top level")
+    options = parser.parse_args(argv)
+    try:
+        corner = corner_from(os.environ)
+        lines = run(corner, options.root / TEMPLATE, options.root / TOP_LEVEL)
+    except (BenchError, spice_run.SpiceError, spice_run.FigureError, ValueError, OSError) as error:
+        print(f"trim: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    for line in lines:
+        print(line, flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""ngspice run and figure parsing tests"""
+
+import pytest
+
+import spice_run
+from spice_run import FigureError, SpiceError, check_log, figure, parse_figures
+
+
+def test_point_log_figures(cases):
+    figures = parse_figures((cases / "point_ok.log").read_text())
+    assert figure(figures, "f_hz") == 3.1219229547e7
+    assert figure(figures, "temp_seen") == 85.0
+    assert figure(figures, "vdd_seen") == 1.2
+    assert figure(figures, "edge_first") == 1.412150e-07
+    assert figure(figures, "edge_last") == 3.013727e-07
+
+
+def test_point_log_passes_the_log_check(cases):
+    check_log((cases / "point_ok.log").read_text())
+
+
+@pytest.mark.parametrize("name", ["point_measure_failed.log", "point_timestep.log"])
+def test_failed_runs_are_caught(cases, name):
+    with pytest.raises(SpiceError):
+        check_log((cases / name).read_text())
+
+
+def test_garbled_figure_is_refused(cases):
+    figures = parse_figures((cases / "point_garbled.log").read_text())
+    with pytest.raises(FigureError, match="not a number"):
+        figure(figures, "f_hz")
+
+
+@pytest.mark.parametrize("line", ["f_hz = ", "f_hz = nan", "f_hz = inf", "f_hz = 2e7 Hz", "f_hz = $&f_point"])
+def test_unusable_values_are_refused(line):
+    with pytest.raises(FigureError):
+        figure(parse_figures(line + "\n"), "f_hz")
+
+
+def test_missing_figure_is_refused():
+    with pytest.raises(FigureError, match="not printed"):
+        figure(parse_figures("temp_seen = 27\n"), "f_hz")
+
+
+def test_repeated_figure_is_refused():
+    with pytest.raises(FigureError, match="2 times"):
+        figure(parse_figures("f_hz = 2e7\nf_hz = 2.1e7\n"), "f_hz")
+
+
+def test_figure_names_are_not_errors():
+    check_log("error_pct = 0.12\ndrift_pct = -1.5\n")
+
+
+def test_known_pulse_frequency(tmp_path):
+    deck = tmp_path / "pulse.sp"
+    deck.write_text("""known pulse
+v1 a 0 pulse(0 1 2n 1n 1n 10n 40n)
+r1 a 0 1k
+.control
+set num_threads=1
+set numdgt=10
+tran 0.1n 300n
+meas tran rise_first when v(a)=0.5 rise=2
+meas tran rise_last when v(a)=0.5 rise=6
+let f_hz = 4 / (rise_last - rise_first)
+print f_hz
+.endc
+.end
+""")
+    run = spice_run.run_ngspice(deck, tmp_path / "pulse.log")
+    assert figure(parse_figures(run.log), "f_hz") == pytest.approx(25e6, rel=1e-6)
+    assert run.cpu_s >= 0
+
+
+def test_failed_measure_raises_although_ngspice_exits_zero(tmp_path):
+    deck = tmp_path / "short.sp"
+    deck.write_text("""too short
+v1 a 0 pulse(0 1 2n 1n 1n 10n 40n)
+r1 a 0 1k
+.control
+set num_threads=1
+tran 0.1n 100n
+meas tran rise_last when v(a)=0.5 rise=6
+.endc
+.end
+""")
+    with pytest.raises(SpiceError):
+        spice_run.run_ngspice(deck, tmp_path / "short.log")
+    assert (tmp_path / "short.log").is_file()

@@ -1,0 +1,154 @@
+"""Trim command bench tests"""
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+import spice_run
+import trim_bench
+from trim_bench import BenchError
+
+TEMPLATE = trim_bench.PROJECT / trim_bench.TEMPLATE
+
+
+def environment(folder, cases, **changes):
+    values = {
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_HEADER": str(cases / "stand_in_header.spice"),
+        "SIGNOFF_NETLIST": str(cases / "stand_in_cells.spice"),
+        "SIGNOFF_CORNER": "typ",
+        "SIGNOFF_PROCESS": "tt",
+        "SIGNOFF_VDD": "1.2",
+        "SIGNOFF_TEMP": "27",
+        "SIGNOFF_SEED": "",
+        "SIGNOFF_VREF": "0.6",
+    }
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def test_code_levels_put_the_lsb_on_t0():
+    assert trim_bench.code_levels(5) == ["{vdd}", "0", "{vdd}", "0", "0", "0", "0"]
+    assert trim_bench.code_levels(64) == ["0"] * 6 + ["{vdd}"]
+    assert trim_bench.code_levels(127) == ["{vdd}"] * 7
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_code_outside_the_range_is_refused(code):
+    with pytest.raises(ValueError):
+        trim_bench.code_levels(code)
+
+
+def test_deck_fills_every_field(tmp_path, cases):
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    deck = trim_bench.point_deck(TEMPLATE.read_text(), corner, cases / "edges_top.spice", 5, 1.08, 85)
+    assert "@" not in deck
+    assert ".temp 85\n.param vdd=1.08\n" in deck
+    assert "vt0 t0_source 0 {vdd}\n" in deck and "vt1 t1_source 0 0\n" in deck
+    assert "when v(CLK)=0.54 rise=5" in deck
+
+
+def test_unfilled_field_is_refused():
+    with pytest.raises(BenchError, match="@stop@"):
+        trim_bench.render("tran 1n @stop@\n", {})
+
+
+def test_corner_is_read_from_the_environment(tmp_path, cases):
+    corner = trim_bench.corner_from(environment(tmp_path, cases, SIGNOFF_CORNER="slow", SIGNOFF_VDD="1.08"))
+    assert (corner.name, corner.vdd, corner.temp, corner.vref) == ("slow", 1.08, 27.0, 0.6)
+
+
+@pytest.mark.parametrize("changes", [
+    {"SIGNOFF_VDD": None},
+    {"SIGNOFF_VDD": "1.2V"},
+    {"SIGNOFF_TEMP": "nan"},
+    {"SIGNOFF_HEADER": None},
+    {"SIGNOFF_NETLIST": "/nonexistent/cells.spice"},
+    {"SIGNOFF_CORNER": ""},
+])
+def test_incomplete_environment_is_refused(tmp_path, cases, changes):
+    with pytest.raises(BenchError):
+        trim_bench.corner_from(environment(tmp_path, cases, **changes))
+
+
+def test_point_log_is_read(cases):
+    log = (cases / "point_ok.log").read_text()
+    assert trim_bench.read_point(log, vdd=1.2, temp=85, vref=0.6) == 3.1219229547e7
+
+
+@pytest.mark.parametrize("vdd, temp, vref", [(1.2, 27, 0.6), (1.08, 85, 0.6), (1.2, 85, 0.5)])
+def test_point_at_another_operating_point_is_refused(cases, vdd, temp, vref):
+    log = (cases / "point_ok.log").read_text()
+    with pytest.raises(BenchError):
+        trim_bench.read_point(log, vdd=vdd, temp=temp, vref=vref)
+
+
+@pytest.mark.parametrize("text", [
+    "f_hz = -3.1e7\ntemp_seen = 27\nvdd_seen = 1.2\nvref_seen = 0.6\n",
+    "temp_seen = 27\nvdd_seen = 1.2\nvref_seen = 0.6\n",
+    "f_hz = 3.1e7\nvdd_seen = 1.2\nvref_seen = 0.6\n",
+])
+def test_point_with_a_bad_or_missing_figure_is_refused(text):
+    with pytest.raises((spice_run.FigureError, BenchError)):
+        trim_bench.read_point(text, vdd=1.2, temp=27, vref=0.6)
+
+
+def test_drift_grid_leaves_out_the_trim_point():
+    conditions = trim_bench.drift_conditions(1.2, 27.0)
+    assert len(conditions) == 8
+    assert (1.2, 27.0) not in conditions
+    assert {(1.08, 0.0), (1.32, 85.0), (1.08, 85.0), (1.32, 0.0)} <= set(conditions)
+
+
+def test_drift_and_error_signs():
+    assert trim_bench.drift_pct(20.2e6, 20e6) == pytest.approx(1.0)
+    assert trim_bench.drift_pct(19.8e6, 20e6) == pytest.approx(-1.0)
+    assert trim_bench.error_pct(20.1e6) == pytest.approx(0.5)
+    assert trim_bench.error_pct(19.9e6) == pytest.approx(-0.5)
+
+
+def test_point_measures_rising_edges_five_to_ten(tmp_path, cases):
+    # edges 4 to 9 would read 20.833 MHz and falling edges 19.608 MHz
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
+    assert runner.frequency(0, 1.32, 85.0) == pytest.approx(20e6, rel=1e-6)
+    assert (tmp_path / "point_code0_1p32v_85c.log").is_file()
+
+
+def test_whole_bench_on_a_behavioural_oscillator(tmp_path, cases):
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    lines = trim_bench.run(corner, TEMPLATE, cases / "behavioural_top.spice")
+    figures = spice_run.parse_figures("\n".join(lines))
+    assert spice_run.figure(figures, "code") == 63
+    assert spice_run.figure(figures, "error_pct") == pytest.approx(0.04, abs=1e-4)
+
+    # drift of the stand-in: 1e-4 a kelvin and 5 % a volt
+    expected = [((1 + 1e-4 * (temp - 27)) * (1 + 0.05 * (vdd - 1.2)) - 1) * 100
+                for vdd, temp in trim_bench.drift_conditions(1.2, 27.0)]
+    drifts = [float(value) for value in figures["drift_pct"]]
+    assert drifts == pytest.approx(expected, abs=2e-4)
+    assert math.isfinite(spice_run.figure(figures, "point_cpu_s"))
+
+
+def test_command_fails_without_a_corner(tmp_path):
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    process = subprocess.run([sys.executable, str(trim_bench.PROJECT / "scripts" / "trim_bench.py")],
+                             env=clean, capture_output=True, text=True, cwd=tmp_path)
+    assert process.returncode != 0
+    assert "FAILED" in process.stderr
+
+
+def test_command_fails_when_a_point_fails(tmp_path, cases):
+    # the top level lacks the ilorel subcircuit, so ngspice stops on the first point
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "benches" / "trim_point.sp").write_text(TEMPLATE.read_text())
+    (root / "spice" / "ilorel.spice").write_text("* empty top level\n")
+    process = subprocess.run([sys.executable, str(trim_bench.PROJECT / "scripts" / "trim_bench.py"), "--root", str(root)],
+                             env={**os.environ, **environment(tmp_path, cases)}, capture_output=True, text=True)
+    assert process.returncode != 0
+    assert "error_pct" not in process.stdout
