@@ -25,7 +25,9 @@ TEMPERATURES = (0.0, 27.0, 85.0)
 FIRST_EDGE = 5
 LAST_EDGE = 10
 STOP_S = 0.6e-6
-STEP_S = 0.1e-9
+
+# A 0.1 ns step read the core 0.2 % fast at 20 MHz against 5 ps; 20 ps leaves 0.02 %.
+STEP_S = 0.02e-9
 
 PLACEHOLDER = re.compile(r"@([a-z0-9_]+)@")
 
