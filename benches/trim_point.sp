@@ -4,11 +4,11 @@ Ilorel settled frequency point
 .include @netlist@
 .include @top@
 
-* operating point, after the header so that it wins
+* override the temperature and supply of the header
 .temp @temp@
 .param vdd=@vdd@
 
-* supply, reference through its filter, enable
+* drive supply, filtered reference and enable
 vdd VDD 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source VREF 10k
@@ -16,7 +16,7 @@ cref VREF 0 1p
 ven en_source 0 {vdd}
 ren en_source EN 1k
 
-* trim code from logic-level sources
+* drive the trim code through logic-level sources
 vt0 t0_source 0 @t0@
 rt0 t0_source T0 1k
 vt1 t1_source 0 @t1@
@@ -34,14 +34,14 @@ rt6 t6_source T6 1k
 
 xosc VDD 0 VREF EN T0 T1 T2 T3 T4 T5 T6 CLK ilorel
 
-* next stage and its wire
+* load CLK with its next stage and wire
 xload clk_load CLK VDD 0 sg13g2_buf_8
 cclk CLK 0 50f
 
-* temperature the simulator applies
+* report the temperature in use
 btemp temp_sense 0 v=temper
 
-* start the ramp mid-swing to skip the first charge from 0 V
+* preset the capacitor to skip its first charge from 0 V
 .ic v(xosc.vcap)=0.3
 
 .control

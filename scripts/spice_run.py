@@ -55,8 +55,12 @@ def check_log(text: str, source: str = "ngspice log") -> None:
             raise SpiceError(f"{source}: {line}")
 
 
-def run_ngspice(deck: Path, log: Path, ngspice: str = "ngspice") -> RunResult:
-    """Run one deck in batch mode beside itself, keep its log and CPU time."""
+def run_ngspice(deck: Path, log: Path, check: bool = True, ngspice: str = "ngspice") -> RunResult:
+    """Run one deck in batch mode beside itself, keep its log and CPU time.
+
+    With check false the log is returned unread, for a caller that retries
+    on some failures and must then call check_log itself.
+    """
     deck = Path(deck)
     log = Path(log)
     before = children_cpu_s()
@@ -68,7 +72,8 @@ def run_ngspice(deck: Path, log: Path, ngspice: str = "ngspice") -> RunResult:
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SpiceError(f"{deck.name}: ngspice exited with {process.returncode}, see {log}")
-    check_log(text, str(log))
+    if check:
+        check_log(text, str(log))
     return RunResult(log=text, cpu_s=cpu_s)
 
 

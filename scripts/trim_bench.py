@@ -24,7 +24,11 @@ TEMPERATURES = (0.0, 27.0, 85.0)
 # four periods to settle, then six rising edges (five periods) measured
 FIRST_EDGE = 5
 LAST_EDGE = 10
+
+# A point below about 16.7 MHz lacks its last edge in 0.6 us and is run again for longer.
 STOP_S = 0.6e-6
+LONG_STOP_S = 1.2e-6
+SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interval", re.IGNORECASE)
 
 # A 0.1 ns step read the core 0.2 % fast at 20 MHz against 5 ps; 20 ps leaves 0.02 %.
 STEP_S = 0.02e-9
@@ -104,7 +108,8 @@ def render(template: str, fields: dict) -> str:
     return PLACEHOLDER.sub(substitute, template)
 
 
-def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float) -> str:
+def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float,
+               stop_s: float = STOP_S) -> str:
     fields = {
         "header": corner.header.resolve(),
         "netlist": corner.netlist.resolve(),
@@ -115,7 +120,7 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "first_edge": FIRST_EDGE,
         "last_edge": LAST_EDGE,
         "step": f"{STEP_S:g}",
-        "stop": f"{STOP_S:g}",
+        "stop": f"{stop_s:g}",
     }
     for bit, level in enumerate(code_levels(code)):
         fields[f"t{bit}"] = level
@@ -171,13 +176,22 @@ class PointRunner:
             return self.results[key]
         stem = f"point_code{code}_{vdd:.2f}v_{temp:g}c".replace(".", "p")
         deck = self.corner.folder / f"{stem}.sp"
-        deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp))
-        run = spice_run.run_ngspice(deck, self.corner.folder / f"{stem}.log")
+        log = self.corner.folder / f"{stem}.log"
+        cpu_s = 0.0
+        for stop_s in (STOP_S, LONG_STOP_S):
+            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s))
+            run = spice_run.run_ngspice(deck, log, check=False)
+            cpu_s += run.cpu_s
+            if not SHORT_RUN.search(run.log):
+                break
+            print(f"trim: code {code} at {vdd:g} V and {temp:g} C has no edge {LAST_EDGE}"
+                  f" in {stop_s * 1e6:g} us", flush=True)
+        spice_run.check_log(run.log, str(log))
         frequency = read_point(run.log, vdd, temp, self.corner.vref)
-        self.cpu_s.append(run.cpu_s)
+        self.cpu_s.append(cpu_s)
         self.results[key] = frequency
         print(f"trim: code {code} at {vdd:g} V and {temp:g} C gives {frequency / 1e6:.5f} MHz"
-              f" ({run.cpu_s:.1f} s of CPU)", flush=True)
+              f" ({cpu_s:.1f} s of CPU)", flush=True)
         return frequency
 
 
@@ -194,7 +208,7 @@ def run(corner: Corner, template: Path, top: Path) -> list:
     trimmed = runner.frequency(result.code, corner.vdd, corner.temp)
     print(f"trim: code {result.code} chosen, {trimmed / 1e6:.5f} MHz", flush=True)
 
-    # drift at every other supply and temperature
+    # measure drift at every other supply and temperature
     drifts = []
     for vdd, temp in drift_conditions(corner.vdd, corner.temp):
         drifts.append(drift_pct(runner.frequency(result.code, vdd, temp), trimmed))

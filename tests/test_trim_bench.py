@@ -118,6 +118,14 @@ def test_point_measures_rising_edges_five_to_ten(tmp_path, cases):
     assert (tmp_path / "point_code0_1p32v_85c.log").is_file()
 
 
+def test_slow_point_is_run_again_for_longer(tmp_path, cases, capsys):
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "slow_top.spice")
+    assert runner.frequency(3, 1.2, 27.0) == pytest.approx(1 / 70e-9, rel=1e-6)
+    assert "no edge 10 in 0.6 us" in capsys.readouterr().out
+    assert "tran 2e-11 1.2e-06" in (tmp_path / "point_code3_1p20v_27c.sp").read_text()
+
+
 def test_whole_bench_on_a_behavioural_oscillator(tmp_path, cases):
     corner = trim_bench.corner_from(environment(tmp_path, cases))
     lines = trim_bench.run(corner, TEMPLATE, cases / "behavioural_top.spice")

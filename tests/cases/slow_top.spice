@@ -1,0 +1,7 @@
+* Slow stand-in for the oscillator
+* A 14.2857 MHz clock (70 ns period) whose tenth rising edge falls at 640 ns,
+* past the first 0.6 us run.
+.subckt ilorel VDD VSS VREF EN T0 T1 T2 T3 T4 T5 T6 CLK
+vclk CLK VSS pulse(0 {vdd} 10n 1n 1n 30n 70n)
+rcap vcap VSS 1k
+.ends
