@@ -30,8 +30,9 @@ STOP_S = 0.6e-6
 LONG_STOP_S = 1.2e-6
 SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interval", re.IGNORECASE)
 
-# A 0.1 ns step read the core 0.2 % fast at 20 MHz against 5 ps; 20 ps leaves 0.02 %.
-STEP_S = 0.02e-9
+# Against a 5 ps step, the oscillator reads 0.2 % fast at 100 ps, 0.1 % at 50 ps and
+# 0.02 % at 20 ps, where a point costs twice the CPU time of 50 ps.
+STEP_S = 0.05e-9
 
 PLACEHOLDER = re.compile(r"@([a-z0-9_]+)@")
 

@@ -123,7 +123,7 @@ def test_slow_point_is_run_again_for_longer(tmp_path, cases, capsys):
     runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "slow_top.spice")
     assert runner.frequency(3, 1.2, 27.0) == pytest.approx(1 / 70e-9, rel=1e-6)
     assert "no edge 10 in 0.6 us" in capsys.readouterr().out
-    assert "tran 2e-11 1.2e-06" in (tmp_path / "point_code3_1p20v_27c.sp").read_text()
+    assert "tran 5e-11 1.2e-06" in (tmp_path / "point_code3_1p20v_27c.sp").read_text()
 
 
 def test_whole_bench_on_a_behavioural_oscillator(tmp_path, cases):
