@@ -7,4 +7,6 @@ bcode code VSS v=u(v(T0)-0.5*v(VDD)) + 2*u(v(T1)-0.5*v(VDD)) + 4*u(v(T2)-0.5*v(V
 bfreq fmhz VSS v=(19 + 0.016*v(code)) * (1 + 1e-4*(temper - 27)) * (1 + 0.05*(v(VDD) - 1.2))
 bclk CLK VSS v=0.5*v(VDD)*(1 + tanh(30*sin(2*pi*1e6*v(fmhz)*time)))
 rcap vcap VSS 1k
+rpb pb VSS 1meg
+rnb nb VSS 1meg
 .ends

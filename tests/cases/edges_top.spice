@@ -20,4 +20,6 @@ vclk CLK VSS pwl(
 + 546n 0 570n 0 571n {vdd} 590n {vdd}
 + 591n 0 )
 rcap vcap VSS 1k
+rpb pb VSS 1meg
+rnb nb VSS 1meg
 .ends

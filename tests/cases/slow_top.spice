@@ -4,4 +4,6 @@
 .subckt ilorel VDD VSS VREF EN T0 T1 T2 T3 T4 T5 T6 CLK
 vclk CLK VSS pulse(0 {vdd} 10n 1n 1n 30n 70n)
 rcap vcap VSS 1k
+rpb pb VSS 1meg
+rnb nb VSS 1meg
 .ends
