@@ -44,9 +44,8 @@ btemp temp_sense 0 v=temper
 * preset the capacitor to skip its first charge from 0 V
 .ic v(xosc.vcap)=0.3
 
-* start the operating point search near the running bias lines
-* (without it, some codes diverge in the resistor models)
-.nodeset v(xosc.pb)={vdd-0.5} v(xosc.nb)=0.35
+* seed the operating point search, only after a plain search has failed
+@op_seed@
 
 .control
 set num_threads=1

@@ -9,13 +9,15 @@ from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
-# ngspice exits 0 after most of these, so the log is the only witness
+# ngspice exits 0 after most of these, so the log is the only witness. A transient op
+# is what ngspice falls back to when no DC operating point is found, and is refused.
 FAILURE_PATTERNS = [
     re.compile(r"^\s*(error|fatal)\b(?!\s*=)", re.IGNORECASE | re.MULTILINE),
     re.compile(r"\bfailed!"),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"interrupted due to error", re.IGNORECASE),
+    re.compile(r"transient op started", re.IGNORECASE),
     re.compile(r"no such (vector|command)", re.IGNORECASE),
     re.compile(r"is not available or has zero length", re.IGNORECASE),
     re.compile(r"^\s*undefined parameter", re.IGNORECASE | re.MULTILINE),

@@ -30,6 +30,16 @@ STOP_S = 0.6e-6
 LONG_STOP_S = 1.2e-6
 SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interval", re.IGNORECASE)
 
+# The operating point with EN high diverges at some codes and corners. A point whose
+# search fails is run again from the next seed, which only guides Newton's first steps.
+OP_SEEDS = (
+    "",
+    ".nodeset v(xosc.nb)=0.35",
+    ".nodeset v(xosc.pb)={vdd-0.5} v(xosc.nb)=0.35",
+    ".nodeset v(xosc.pb)={vdd-0.5}",
+)
+OP_FAILED = re.compile(r"transient op started|operating point could not be simulated", re.IGNORECASE)
+
 # Against a 5 ps step, the oscillator reads 0.2 % fast at 100 ps, 0.1 % at 50 ps and
 # 0.02 % at 20 ps, where a point costs twice the CPU time of 50 ps.
 STEP_S = 0.05e-9
@@ -110,7 +120,7 @@ def render(template: str, fields: dict) -> str:
 
 
 def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float,
-               stop_s: float = STOP_S) -> str:
+               stop_s: float = STOP_S, op_seed: str = "") -> str:
     fields = {
         "header": corner.header.resolve(),
         "netlist": corner.netlist.resolve(),
@@ -122,6 +132,7 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "last_edge": LAST_EDGE,
         "step": f"{STEP_S:g}",
         "stop": f"{stop_s:g}",
+        "op_seed": op_seed,
     }
     for bit, level in enumerate(code_levels(code)):
         fields[f"t{bit}"] = level
@@ -179,14 +190,21 @@ class PointRunner:
         deck = self.corner.folder / f"{stem}.sp"
         log = self.corner.folder / f"{stem}.log"
         cpu_s = 0.0
-        for stop_s in (STOP_S, LONG_STOP_S):
-            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s))
+        seeds = list(OP_SEEDS)
+        stop_s = STOP_S
+        while True:
+            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s, seeds[0]))
             run = spice_run.run_ngspice(deck, log, check=False)
             cpu_s += run.cpu_s
-            if not SHORT_RUN.search(run.log):
+            where = f"code {code} at {vdd:g} V and {temp:g} C"
+            if OP_FAILED.search(run.log) and len(seeds) > 1:
+                seeds.pop(0)
+                print(f"trim: {where} found no operating point, seeding it with {seeds[0]}", flush=True)
+            elif SHORT_RUN.search(run.log) and stop_s < LONG_STOP_S:
+                print(f"trim: {where} has no edge {LAST_EDGE} in {stop_s * 1e6:g} us", flush=True)
+                stop_s = LONG_STOP_S
+            else:
                 break
-            print(f"trim: code {code} at {vdd:g} V and {temp:g} C has no edge {LAST_EDGE}"
-                  f" in {stop_s * 1e6:g} us", flush=True)
         spice_run.check_log(run.log, str(log))
         frequency = read_point(run.log, vdd, temp, self.corner.vref)
         self.cpu_s.append(cpu_s)

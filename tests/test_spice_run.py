@@ -19,7 +19,7 @@ def test_point_log_passes_the_log_check(cases):
     check_log((cases / "point_ok.log").read_text())
 
 
-@pytest.mark.parametrize("name", ["point_measure_failed.log", "point_timestep.log"])
+@pytest.mark.parametrize("name", ["point_measure_failed.log", "point_timestep.log", "point_no_operating_point.log"])
 def test_failed_runs_are_caught(cases, name):
     with pytest.raises(SpiceError):
         check_log((cases / name).read_text())
@@ -45,6 +45,12 @@ def test_missing_figure_is_refused():
 def test_repeated_figure_is_refused():
     with pytest.raises(FigureError, match="2 times"):
         figure(parse_figures("f_hz = 2e7\nf_hz = 2.1e7\n"), "f_hz")
+
+
+def test_transient_op_is_refused():
+    with pytest.raises(SpiceError, match="Transient op"):
+        check_log("Warning: source stepping failed\nNote: Transient op started\n"
+                  "Note: Transient op finished successfully\nf_hz = 2e7\n")
 
 
 def test_figure_names_are_not_errors():

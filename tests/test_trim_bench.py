@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -124,6 +125,44 @@ def test_slow_point_is_run_again_for_longer(tmp_path, cases, capsys):
     assert runner.frequency(3, 1.2, 27.0) == pytest.approx(1 / 70e-9, rel=1e-6)
     assert "no edge 10 in 0.6 us" in capsys.readouterr().out
     assert "tran 5e-11 1.2e-06" in (tmp_path / "point_code3_1p20v_27c.sp").read_text()
+
+
+def canned_runs(monkeypatch, logs):
+    """Replace ngspice by logs handed out in order; returns the decks it was given."""
+    decks = []
+
+    def fake(deck, log, check=True):
+        decks.append(Path(deck).read_text())
+        text = logs[min(len(decks), len(logs)) - 1]
+        log.write_text(text)
+        if check:
+            spice_run.check_log(text)
+        return spice_run.RunResult(log=text, cpu_s=1.0)
+
+    monkeypatch.setattr(spice_run, "run_ngspice", fake)
+    return decks
+
+
+def test_point_without_operating_point_is_seeded(tmp_path, cases, monkeypatch):
+    failed = (cases / "point_no_operating_point.log").read_text()
+    good = (cases / "point_ok.log").read_text()
+    decks = canned_runs(monkeypatch, [failed, failed, good])
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
+    assert runner.frequency(64, 1.2, 85.0) == 3.1219229547e7
+    assert len(decks) == 3
+    assert ".nodeset" not in decks[0]
+    assert trim_bench.OP_SEEDS[1] in decks[1] and trim_bench.OP_SEEDS[2] in decks[2]
+    assert runner.cpu_s == [3.0]
+
+
+def test_point_fails_when_every_seed_fails(tmp_path, cases, monkeypatch):
+    decks = canned_runs(monkeypatch, [(cases / "point_no_operating_point.log").read_text()])
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
+    with pytest.raises(spice_run.SpiceError):
+        runner.frequency(64, 1.2, 85.0)
+    assert len(decks) == len(trim_bench.OP_SEEDS)
 
 
 def test_whole_bench_on_a_behavioural_oscillator(tmp_path, cases):
