@@ -39,6 +39,7 @@ class FigureError(ValueError):
 class RunResult:
     log: str
     cpu_s: float
+    returncode: int = 0
 
 
 def children_cpu_s() -> float:
@@ -60,8 +61,8 @@ def check_log(text: str, source: str = "ngspice log") -> None:
 def run_ngspice(deck: Path, log: Path, check: bool = True, ngspice: str = "ngspice") -> RunResult:
     """Run one deck in batch mode beside itself, keep its log and CPU time.
 
-    With check false the log is returned unread, for a caller that retries
-    on some failures and must then call check_log itself.
+    With check false the exit code and log are returned unread, for a caller
+    that retries on some failures and must then call check_run itself.
     """
     deck = Path(deck)
     log = Path(log)
@@ -71,12 +72,17 @@ def run_ngspice(deck: Path, log: Path, check: bool = True, ngspice: str = "ngspi
                                  stdin=subprocess.DEVNULL, stdout=handle,
                                  stderr=subprocess.STDOUT)
     cpu_s = children_cpu_s() - before
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise SpiceError(f"{deck.name}: ngspice exited with {process.returncode}, see {log}")
+    result = RunResult(log=log.read_text(errors="replace"), cpu_s=cpu_s, returncode=process.returncode)
     if check:
-        check_log(text, str(log))
-    return RunResult(log=text, cpu_s=cpu_s)
+        check_run(result, str(log))
+    return result
+
+
+def check_run(result: RunResult, source: str) -> None:
+    """Raise SpiceError for a non-zero exit or a log that shows a failed run."""
+    check_log(result.log, source)
+    if result.returncode != 0:
+        raise SpiceError(f"{source}: ngspice exited with {result.returncode}")
 
 
 def parse_figures(text: str) -> dict:

@@ -205,7 +205,7 @@ class PointRunner:
                 stop_s = LONG_STOP_S
             else:
                 break
-        spice_run.check_log(run.log, str(log))
+        spice_run.check_run(run, str(log))
         frequency = read_point(run.log, vdd, temp, self.corner.vref)
         self.cpu_s.append(cpu_s)
         self.results[key] = frequency

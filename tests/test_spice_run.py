@@ -93,3 +93,12 @@ meas tran rise_last when v(a)=0.5 rise=6
     with pytest.raises(SpiceError):
         spice_run.run_ngspice(deck, tmp_path / "short.log")
     assert (tmp_path / "short.log").is_file()
+
+
+def test_unknown_subcircuit_raises(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nx1 a 0 no_such_cell\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SpiceError):
+        spice_run.run_ngspice(deck, tmp_path / "broken.log")
+    result = spice_run.run_ngspice(deck, tmp_path / "broken.log", check=False)
+    assert result.returncode != 0 or "Error" in result.log

@@ -135,9 +135,10 @@ def canned_runs(monkeypatch, logs):
         decks.append(Path(deck).read_text())
         text = logs[min(len(decks), len(logs)) - 1]
         log.write_text(text)
+        result = spice_run.RunResult(log=text, cpu_s=1.0, returncode=1 if "Error" in text else 0)
         if check:
-            spice_run.check_log(text)
-        return spice_run.RunResult(log=text, cpu_s=1.0)
+            spice_run.check_run(result, str(log))
+        return result
 
     monkeypatch.setattr(spice_run, "run_ngspice", fake)
     return decks
