@@ -16,20 +16,20 @@ cref VREF 0 1p
 ven en_source 0 {vdd}
 ren en_source EN 1k
 
-* drive the trim code through logic-level sources
-vt0 t0_source 0 @t0@
+* drive the trim code through logic-level sources, from the start code to the code at 1 ns
+vt0 t0_source 0 pwl(0 @s0@ 1n @s0@ 1.1n @t0@)
 rt0 t0_source T0 1k
-vt1 t1_source 0 @t1@
+vt1 t1_source 0 pwl(0 @s1@ 1n @s1@ 1.1n @t1@)
 rt1 t1_source T1 1k
-vt2 t2_source 0 @t2@
+vt2 t2_source 0 pwl(0 @s2@ 1n @s2@ 1.1n @t2@)
 rt2 t2_source T2 1k
-vt3 t3_source 0 @t3@
+vt3 t3_source 0 pwl(0 @s3@ 1n @s3@ 1.1n @t3@)
 rt3 t3_source T3 1k
-vt4 t4_source 0 @t4@
+vt4 t4_source 0 pwl(0 @s4@ 1n @s4@ 1.1n @t4@)
 rt4 t4_source T4 1k
-vt5 t5_source 0 @t5@
+vt5 t5_source 0 pwl(0 @s5@ 1n @s5@ 1.1n @t5@)
 rt5 t5_source T5 1k
-vt6 t6_source 0 @t6@
+vt6 t6_source 0 pwl(0 @s6@ 1n @s6@ 1.1n @t6@)
 rt6 t6_source T6 1k
 
 xosc VDD 0 VREF EN T0 T1 T2 T3 T4 T5 T6 CLK ilorel
@@ -43,9 +43,6 @@ btemp temp_sense 0 v=temper
 
 * preset the capacitor to skip its first charge from 0 V
 .ic v(xosc.vcap)=0.3
-
-* seed the operating point search, only after a plain search has failed
-@op_seed@
 
 .control
 set num_threads=1

@@ -30,14 +30,10 @@ STOP_S = 0.6e-6
 LONG_STOP_S = 1.2e-6
 SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interval", re.IGNORECASE)
 
-# The operating point with EN high diverges at some codes and corners. A point whose
-# search fails is run again from the next seed, which only guides Newton's first steps.
-OP_SEEDS = (
-    "",
-    ".nodeset v(xosc.nb)=0.35",
-    ".nodeset v(xosc.pb)={vdd-0.5} v(xosc.nb)=0.35",
-    ".nodeset v(xosc.pb)={vdd-0.5}",
-)
+# The operating point with EN high diverges at some codes. Such a point starts from the
+# operating point of another code and steps the trim inputs to its own code at 1 ns, as
+# the trim logic does; at 20.29 MHz this read 0.007 % from a plain start.
+START_CODES = (64, 0, 127)
 OP_FAILED = re.compile(r"transient op started|operating point could not be simulated", re.IGNORECASE)
 
 # Against a 5 ps step, the oscillator reads 0.2 % fast at 100 ps, 0.1 % at 50 ps and
@@ -120,7 +116,7 @@ def render(template: str, fields: dict) -> str:
 
 
 def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float,
-               stop_s: float = STOP_S, op_seed: str = "") -> str:
+               stop_s: float = STOP_S, start_code: int = None) -> str:
     fields = {
         "header": corner.header.resolve(),
         "netlist": corner.netlist.resolve(),
@@ -132,10 +128,11 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "last_edge": LAST_EDGE,
         "step": f"{STEP_S:g}",
         "stop": f"{stop_s:g}",
-        "op_seed": op_seed,
     }
     for bit, level in enumerate(code_levels(code)):
         fields[f"t{bit}"] = level
+    for bit, level in enumerate(code_levels(code if start_code is None else start_code)):
+        fields[f"s{bit}"] = level
     return render(template, fields)
 
 
@@ -181,6 +178,12 @@ class PointRunner:
         self.top = top
         self.results = {}
         self.cpu_s = []
+        self.plain_start = {}
+
+    def start_codes(self, code: int, condition: tuple) -> list:
+        """Codes to start from: those with a plain start here, nearest first, then the fixed ones."""
+        known = sorted(self.plain_start.get(condition, []), key=lambda other: abs(other - code))
+        return [other for other in dict.fromkeys(known[:2] + list(START_CODES)) if other != code]
 
     def frequency(self, code: int, vdd: float, temp: float) -> float:
         key = (code, round(vdd, 6), round(temp, 6))
@@ -189,17 +192,18 @@ class PointRunner:
         stem = f"point_code{code}_{vdd:.2f}v_{temp:g}c".replace(".", "p")
         deck = self.corner.folder / f"{stem}.sp"
         log = self.corner.folder / f"{stem}.log"
+        where = f"code {code} at {vdd:g} V and {temp:g} C"
+        condition = (round(vdd, 6), round(temp, 6))
+        starts = [None] + self.start_codes(code, condition)
         cpu_s = 0.0
-        seeds = list(OP_SEEDS)
         stop_s = STOP_S
         while True:
-            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s, seeds[0]))
+            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s, starts[0]))
             run = spice_run.run_ngspice(deck, log, check=False)
             cpu_s += run.cpu_s
-            where = f"code {code} at {vdd:g} V and {temp:g} C"
-            if OP_FAILED.search(run.log) and len(seeds) > 1:
-                seeds.pop(0)
-                print(f"trim: {where} found no operating point, seeding it with {seeds[0]}", flush=True)
+            if OP_FAILED.search(run.log) and len(starts) > 1:
+                starts.pop(0)
+                print(f"trim: {where} found no operating point, starting from code {starts[0]}", flush=True)
             elif SHORT_RUN.search(run.log) and stop_s < LONG_STOP_S:
                 print(f"trim: {where} has no edge {LAST_EDGE} in {stop_s * 1e6:g} us", flush=True)
                 stop_s = LONG_STOP_S
@@ -209,6 +213,8 @@ class PointRunner:
         frequency = read_point(run.log, vdd, temp, self.corner.vref)
         self.cpu_s.append(cpu_s)
         self.results[key] = frequency
+        if starts[0] is None:
+            self.plain_start.setdefault(condition, []).append(code)
         print(f"trim: code {code} at {vdd:g} V and {temp:g} C gives {frequency / 1e6:.5f} MHz"
               f" ({cpu_s:.1f} s of CPU)", flush=True)
         return frequency

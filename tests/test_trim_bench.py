@@ -48,7 +48,8 @@ def test_deck_fills_every_field(tmp_path, cases):
     deck = trim_bench.point_deck(TEMPLATE.read_text(), corner, cases / "edges_top.spice", 5, 1.08, 85)
     assert "@" not in deck
     assert ".temp 85\n.param vdd=1.08\n" in deck
-    assert "vt0 t0_source 0 {vdd}\n" in deck and "vt1 t1_source 0 0\n" in deck
+    assert "vt0 t0_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})\n" in deck
+    assert "vt1 t1_source 0 pwl(0 0 1n 0 1.1n 0)\n" in deck
     assert "when v(CLK)=0.54 rise=5" in deck
 
 
@@ -144,26 +145,45 @@ def canned_runs(monkeypatch, logs):
     return decks
 
 
-def test_point_without_operating_point_is_seeded(tmp_path, cases, monkeypatch):
+def test_point_without_operating_point_starts_from_another_code(tmp_path, cases, monkeypatch):
     failed = (cases / "point_no_operating_point.log").read_text()
     good = (cases / "point_ok.log").read_text()
     decks = canned_runs(monkeypatch, [failed, failed, good])
     corner = trim_bench.corner_from(environment(tmp_path, cases))
     runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
-    assert runner.frequency(64, 1.2, 85.0) == 3.1219229547e7
+    assert runner.frequency(72, 1.2, 85.0) == 3.1219229547e7
     assert len(decks) == 3
-    assert ".nodeset" not in decks[0]
-    assert trim_bench.OP_SEEDS[1] in decks[1] and trim_bench.OP_SEEDS[2] in decks[2]
+    assert "vt6 t6_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in decks[0]
+    assert "vt3 t3_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in decks[0]
+    # from code 64, then from code 0
+    assert "vt3 t3_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[1]
+    assert "vt6 t6_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in decks[1]
+    assert "vt6 t6_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[2]
     assert runner.cpu_s == [3.0]
 
 
-def test_point_fails_when_every_seed_fails(tmp_path, cases, monkeypatch):
+def test_nearest_plain_start_is_tried_first(tmp_path, cases, monkeypatch):
+    failed = (cases / "point_no_operating_point.log").read_text()
+    good = (cases / "point_ok.log").read_text()
+    decks = canned_runs(monkeypatch, [good, good, failed, good])
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
+    runner.frequency(96, 1.2, 85.0)
+    runner.frequency(70, 1.2, 85.0)
+    runner.frequency(72, 1.2, 85.0)
+    assert runner.start_codes(72, (1.2, 85.0)) == [70, 96, 64, 0, 127]
+    # code 70 is 1000110: T1, T2 and T6 start high
+    assert "vt1 t1_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in decks[3]
+    assert "vt3 t3_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[3]
+
+
+def test_point_fails_when_every_start_fails(tmp_path, cases, monkeypatch):
     decks = canned_runs(monkeypatch, [(cases / "point_no_operating_point.log").read_text()])
     corner = trim_bench.corner_from(environment(tmp_path, cases))
     runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
     with pytest.raises(spice_run.SpiceError):
         runner.frequency(64, 1.2, 85.0)
-    assert len(decks) == len(trim_bench.OP_SEEDS)
+    assert len(decks) == 3
 
 
 def test_whole_bench_on_a_behavioural_oscillator(tmp_path, cases):
