@@ -13,7 +13,7 @@ vdd VDD 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source VREF 10k
 cref VREF 0 1p
-ven en_source 0 {vdd}
+ven en_source 0 pwl(0 @enable_start@ 1n @enable_start@ 1.1n {vdd})
 ren en_source EN 1k
 
 * drive the trim code through logic-level sources, from the start code to the code at 1 ns
@@ -42,15 +42,15 @@ cclk CLK 0 50f
 btemp temp_sense 0 v=temper
 
 * preset the capacitor to skip its first charge from 0 V
-.ic v(xosc.vcap)=0.3
+@preset@
 
 .control
 set num_threads=1
 set numdgt=10
 save CLK VDD vref_source temp_sense
 tran @step@ @stop@
-meas tran edge_first when v(CLK)=@threshold@ rise=@first_edge@
-meas tran edge_last when v(CLK)=@threshold@ rise=@last_edge@
+meas tran edge_first when v(CLK)=@threshold@ rise=@first_edge@ from=@measure_from@
+meas tran edge_last when v(CLK)=@threshold@ rise=@last_edge@ from=@measure_from@
 meas tran temp_run find v(temp_sense) at=1n
 meas tran vdd_run find v(VDD) at=1n
 meas tran vref_run find v(vref_source) at=1n

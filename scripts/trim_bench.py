@@ -34,6 +34,12 @@ SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interva
 # operating point of another code and steps the trim inputs to its own code at 1 ns, as
 # the trim logic does; at 20.29 MHz this read 0.007 % from a plain start.
 START_CODES = (64, 0, 127)
+
+# Last resort: start with EN low, enable at 1 ns and measure from 3 us, where the
+# frequency has settled to about 0.03 %. Such a point costs five times as much.
+ENABLE_START = "enable"
+ENABLE_MEASURE_FROM_S = 3.0e-6
+ENABLE_STOP_S = 3.4e-6
 OP_FAILED = re.compile(r"transient op started|operating point could not be simulated", re.IGNORECASE)
 
 # Against a 5 ps step, the oscillator reads 0.2 % fast at 100 ps, 0.1 % at 50 ps and
@@ -116,7 +122,10 @@ def render(template: str, fields: dict) -> str:
 
 
 def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float,
-               stop_s: float = STOP_S, start_code: int = None) -> str:
+               stop_s: float = STOP_S, start=None) -> str:
+    """Deck of one point; start is None, another code, or ENABLE_START."""
+    enable_start = start == ENABLE_START
+    start_code = start if isinstance(start, int) else None
     fields = {
         "header": corner.header.resolve(),
         "netlist": corner.netlist.resolve(),
@@ -124,10 +133,13 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "temp": f"{temp:g}",
         "vdd": f"{vdd:g}",
         "threshold": f"{vdd / 2:g}",
-        "first_edge": FIRST_EDGE,
-        "last_edge": LAST_EDGE,
         "step": f"{STEP_S:g}",
-        "stop": f"{stop_s:g}",
+        "stop": f"{ENABLE_STOP_S if enable_start else stop_s:g}",
+        "enable_start": "0" if enable_start else "{vdd}",
+        "measure_from": f"{ENABLE_MEASURE_FROM_S:g}" if enable_start else "0",
+        "first_edge": 1 if enable_start else FIRST_EDGE,
+        "last_edge": 1 + LAST_EDGE - FIRST_EDGE if enable_start else LAST_EDGE,
+        "preset": "* none after an enable start" if enable_start else ".ic v(xosc.vcap)=0.3",
     }
     for bit, level in enumerate(code_levels(code)):
         fields[f"t{bit}"] = level
@@ -183,7 +195,8 @@ class PointRunner:
     def start_codes(self, code: int, condition: tuple) -> list:
         """Codes to start from: those with a plain start here, nearest first, then the fixed ones."""
         known = sorted(self.plain_start.get(condition, []), key=lambda other: abs(other - code))
-        return [other for other in dict.fromkeys(known[:2] + list(START_CODES)) if other != code]
+        codes = [other for other in dict.fromkeys(known[:2] + list(START_CODES)) if other != code]
+        return codes + [ENABLE_START]
 
     def frequency(self, code: int, vdd: float, temp: float) -> float:
         key = (code, round(vdd, 6), round(temp, 6))
@@ -203,8 +216,9 @@ class PointRunner:
             cpu_s += run.cpu_s
             if OP_FAILED.search(run.log) and len(starts) > 1:
                 starts.pop(0)
-                print(f"trim: {where} found no operating point, starting from code {starts[0]}", flush=True)
-            elif SHORT_RUN.search(run.log) and stop_s < LONG_STOP_S:
+                start = "EN low" if starts[0] == ENABLE_START else f"code {starts[0]}"
+                print(f"trim: {where} found no operating point, starting from {start}", flush=True)
+            elif SHORT_RUN.search(run.log) and stop_s < LONG_STOP_S and starts[0] != ENABLE_START:
                 print(f"trim: {where} has no edge {LAST_EDGE} in {stop_s * 1e6:g} us", flush=True)
                 stop_s = LONG_STOP_S
             else:

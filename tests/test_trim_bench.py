@@ -171,7 +171,7 @@ def test_nearest_plain_start_is_tried_first(tmp_path, cases, monkeypatch):
     runner.frequency(96, 1.2, 85.0)
     runner.frequency(70, 1.2, 85.0)
     runner.frequency(72, 1.2, 85.0)
-    assert runner.start_codes(72, (1.2, 85.0)) == [70, 96, 64, 0, 127]
+    assert runner.start_codes(72, (1.2, 85.0)) == [70, 96, 64, 0, 127, trim_bench.ENABLE_START]
     # code 70 is 1000110: T1, T2 and T6 start high
     assert "vt1 t1_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in decks[3]
     assert "vt3 t3_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[3]
@@ -183,7 +183,20 @@ def test_point_fails_when_every_start_fails(tmp_path, cases, monkeypatch):
     runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
     with pytest.raises(spice_run.SpiceError):
         runner.frequency(64, 1.2, 85.0)
-    assert len(decks) == 3
+    assert len(decks) == 4
+    assert "ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[3]
+
+
+def test_enable_start_measures_after_settling(tmp_path, cases):
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    deck = tmp_path / "enable.sp"
+    deck.write_text(trim_bench.point_deck(TEMPLATE.read_text(), corner, cases / "slow_top.spice", 64, 1.2, 27.0,
+                                          start=trim_bench.ENABLE_START))
+    text = deck.read_text()
+    assert ".ic v(xosc.vcap)" not in text
+    assert "rise=1 from=3e-06" in text and "rise=6 from=3e-06" in text
+    run = spice_run.run_ngspice(deck, tmp_path / "enable.log")
+    assert trim_bench.read_point(run.log, vdd=1.2, temp=27.0, vref=0.6) == pytest.approx(1 / 70e-9, rel=1e-6)
 
 
 def test_whole_bench_on_a_behavioural_oscillator(tmp_path, cases):
