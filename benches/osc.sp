@@ -20,35 +20,51 @@ repeat 2
 
   tran 0.1n 6u
 
-  * final period and duty over the last ten cycles
+  * final period and duty over the last ten cycles; with no clock the figures say so
+  let tfa = 0
+  let tfb = 0
   meas tran tfa when v(clk)=0.6 rise=1 from=4.9u
   meas tran tfb when v(clk)=0.6 rise=11 from=4.9u
-  let perfin = (tfb - tfa)/10
-  meas tran thigh integ v(clk) from=tfa to=tfb
-  meas tran vdd_avg avg v(vdd) from=tfa to=tfb
-  let duty_pct = 100*thigh/(vdd_avg*(tfb-tfa))
+  let running = tfb > tfa
+  if running
+    let perfin = (tfb - tfa)/10
+    meas tran thigh integ v(clk) from=tfa to=tfb
+    meas tran vdd_avg avg v(vdd) from=tfa to=tfb
+    let duty_pct = 100*thigh/(vdd_avg*(tfb-tfa))
+  else
+    let perfin = 1
+    let duty_pct = 0
+  end
   echo "duty_pct = $&duty_pct"
 
   * largest cycle error from 2 us after enable
   let k = 1
   let errmax = 0
-  repeat 40
-    let kn = k + 1
-    meas tran tca when v(clk)=0.6 rise=$&k from=2.5u
-    meas tran tcb when v(clk)=0.6 rise=$&kn from=2.5u
-    let err = abs((tcb - tca)/perfin - 1)*100
-    if err > errmax
-      let errmax = err
+  if running
+    repeat 40
+      let kn = k + 1
+      meas tran tca when v(clk)=0.6 rise=$&k from=2.5u
+      meas tran tcb when v(clk)=0.6 rise=$&kn from=2.5u
+      let err = abs((tcb - tca)/perfin - 1)*100
+      if err > errmax
+        let errmax = err
+      end
+      let k = k + 1
     end
-    let k = k + 1
+  else
+    let errmax = 100
   end
   echo "settle_err_pct = $&errmax"
 
   * frequency and supply current at code 64 only
   if const.pass = 0
-    let f_mhz = 1e-6/perfin
+    let f_mhz = 1e-6/perfin*running
     echo "f_mhz = $&f_mhz"
-    meas tran isup avg i(vsup) from=tfa to=tfb
+    if running
+      meas tran isup avg i(vsup) from=tfa to=tfb
+    else
+      meas tran isup avg i(vsup) from=4.9u to=6u
+    end
     let idd_ua = -isup*1e6
     echo "idd_ua = $&idd_ua"
     alterparam code = 8

@@ -174,3 +174,11 @@ Range short at the slow corner
    127 at slow reaches about 18.1 MHz (a single run of the ends bench), not 20 MHz. Scaling the
    DAC up would take the largest step past 0.4 %; the fix is a shorter, corner-independent trigger
    delay.
+
+Off-state operating point singular in some mismatch samples
+   With EN low, two of 16 mismatch samples of the ends bench at slow stopped at the operating point
+   with a singular matrix at internal rppd nodes of the DAC. The simulator option rshunt=1e12
+   cured those samples but made the osc bench at fast stop with "timestep too small" at 2.6 us; a
+   10 pF reference filter or the trapezoidal method cured that in turn. The option is not used, and
+   the two samples stay unmeasured under the range_high_mc row, which misses in every sample that
+   runs. The DAC's nodes that float with EN low are the place to mend it.
