@@ -58,7 +58,10 @@ repeat 2
 
   * frequency and supply current at code 64 only
   if const.pass = 0
-    let f_mhz = 1e-6/perfin*running
+    let f_mhz = 0
+    if running
+      let f_mhz = 1e-6/perfin
+    end
     echo "f_mhz = $&f_mhz"
     if running
       meas tran isup avg i(vsup) from=tfa to=tfb

@@ -53,8 +53,8 @@ The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff,
 |---|---|---|---|---|---|
 | osc_typ: code 64 | 19 to 21 MHz | 19.32 | | | osc |
 | osc: code 64 | 15 to 26 MHz | 19.32 | 14.79 (missed) | not run to the end, see below | osc |
-| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.75 | 49.85 to 49.98 | not run to the end | osc |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.16, 0.52 | 0.05 to 0.15 | not run to the end | osc |
+| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.75 | 49.85 to 49.98 | 48.86 (one value seen) | osc |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.16, 0.52 | 0.05 to 0.15 | 0.33 (one value seen) | osc |
 | supply_current | at most 200 uA | 197.1 | | | osc |
 | range_low: code 0 | at most 20 MHz | 15.76 | 12.99 | 19.16 | codes |
 | range_high: code 127 | at least 20 MHz | 23.48 | 19.25 (missed) | 28.50 | codes |
@@ -113,6 +113,7 @@ CI (.ci/run) installs what it uses and calls `make test`.
 - doc/design_review.rst: the design review table, each case with the run that covers it.
 - doc/design_notes.rst: each design failure met on the way, with its cause and fix.
 
-The osc bench at fast was not run to the end before this release: one run timed out while other
-runs shared the cores, and a second run, with the option rshunt=1e12 that is no longer used,
-stopped with "timestep too small". Its figures come from CI's whole signoff run.
+The osc bench at fast was not run to the end on its own before this release: one run timed out
+while other runs shared the cores, and a second run, with the option rshunt=1e12 that is no longer
+used, stopped with "timestep too small". The fast duty and settle values above are the last ones
+printed by the osc bench inside an interrupted whole run of CI; its frequency at fast was not seen.
