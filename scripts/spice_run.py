@@ -102,13 +102,17 @@ def figure(figures: dict, name: str) -> float:
         raise FigureError(f"figure {name} was not printed")
     if len(values) > 1:
         raise FigureError(f"figure {name} was printed {len(values)} times")
-    raw = values[0]
+    return finite_number(values[0], f"figure {name}", FigureError)
+
+
+def finite_number(raw: str, label: str, error=FigureError) -> float:
+    """raw as a finite float, or error naming label."""
     try:
         value = float(raw)
     except ValueError:
-        raise FigureError(f"figure {name} is not a number: {raw!r}") from None
+        raise error(f"{label} is not a number: {raw!r}") from None
     if not math.isfinite(value):
-        raise FigureError(f"figure {name} is not finite: {raw!r}")
+        raise error(f"{label} is not finite: {raw!r}")
     return value
 
 

@@ -70,13 +70,7 @@ def number_from(environment, key):
     raw = environment.get(key)
     if raw is None or raw.strip() == "":
         raise BenchError(f"{key} is not set")
-    try:
-        value = float(raw)
-    except ValueError:
-        raise BenchError(f"{key} is not a number: {raw!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{key} is not finite: {raw!r}")
-    return value
+    return spice_run.finite_number(raw, key, BenchError)
 
 
 def corner_from(environment) -> Corner:

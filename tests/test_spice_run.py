@@ -57,39 +57,34 @@ def test_figure_names_are_not_errors():
     check_log("error_pct = 0.12\ndrift_pct = -1.5\n")
 
 
+def pulse_deck(path, stop, measures):
+    """A 25 MHz pulse into 1 kohm, simulated to stop, with the given control lines."""
+    path.write_text("known pulse\n"
+                    "v1 a 0 pulse(0 1 2n 1n 1n 10n 40n)\n"
+                    "r1 a 0 1k\n"
+                    ".control\n"
+                    "set num_threads=1\n"
+                    "set numdgt=10\n"
+                    f"tran 0.1n {stop}\n"
+                    + "".join(line + "\n" for line in measures)
+                    + ".endc\n.end\n")
+    return path
+
+
 def test_known_pulse_frequency(tmp_path):
-    deck = tmp_path / "pulse.sp"
-    deck.write_text("""known pulse
-v1 a 0 pulse(0 1 2n 1n 1n 10n 40n)
-r1 a 0 1k
-.control
-set num_threads=1
-set numdgt=10
-tran 0.1n 300n
-meas tran rise_first when v(a)=0.5 rise=2
-meas tran rise_last when v(a)=0.5 rise=6
-let f_hz = 4 / (rise_last - rise_first)
-print f_hz
-.endc
-.end
-""")
+    deck = pulse_deck(tmp_path / "pulse.sp", "300n", [
+        "meas tran rise_first when v(a)=0.5 rise=2",
+        "meas tran rise_last when v(a)=0.5 rise=6",
+        "let f_hz = 4 / (rise_last - rise_first)",
+        "print f_hz"])
     run = spice_run.run_ngspice(deck, tmp_path / "pulse.log")
     assert figure(parse_figures(run.log), "f_hz") == pytest.approx(25e6, rel=1e-6)
     assert run.cpu_s >= 0
 
 
 def test_failed_measure_raises_although_ngspice_exits_zero(tmp_path):
-    deck = tmp_path / "short.sp"
-    deck.write_text("""too short
-v1 a 0 pulse(0 1 2n 1n 1n 10n 40n)
-r1 a 0 1k
-.control
-set num_threads=1
-tran 0.1n 100n
-meas tran rise_last when v(a)=0.5 rise=6
-.endc
-.end
-""")
+    deck = pulse_deck(tmp_path / "short.sp", "100n", [
+        "meas tran rise_last when v(a)=0.5 rise=6"])
     with pytest.raises(SpiceError):
         spice_run.run_ngspice(deck, tmp_path / "short.log")
     assert (tmp_path / "short.log").is_file()
