@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ilorel.toml
 PYTHON ?= python3
 
-.PHONY: all netlists stimuli test unit signoff
+.PHONY: all netlists stimuli test unit signoff review
 
 all: netlists
 	signoff sim $(CONFIG) osc --corner typ
@@ -41,3 +41,7 @@ stimuli:
 	$(STEPS) 0,1,2,3,4,7,8,15,16,31,32,63,64,126,127 0,3.8,4.6,5.4,6.2,7.0,7.8,8.6,9.4,10.2,11.0,11.8,12.6,13.4,14.6 "codes bench trim bits" > benches/codes_bits.spice
 	$(STEPS) 15,16,31,32,63,64 0,3.8,4.6,5.8,6.6,7.8 "carries bench trim bits" > benches/carries_bits.spice
 	$(STEPS) 0,127 0,3.8 "ends bench trim bits" > benches/ends_bits.spice
+
+# design review runs, recorded in doc/review_runs.rst whether they pass or fail
+review: netlists
+	$(PYTHON) scripts/review_runs.py

@@ -3,10 +3,10 @@
 .include spice/ilorel.spice
 .include sg13g2_stdcell.spice
 
-* reference through its source impedance
+* reference: 10 kohm source, decoupled at the pin
 vref vrsrc 0 {vref}
 rref vrsrc vref 10k
-cref vref 0 1p
+cref vref 0 10p
 
 * trim bits, each driven through 1 kohm from the sources t0s to t6s
 rt0 t0s t0 1k

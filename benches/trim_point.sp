@@ -12,7 +12,7 @@ Ilorel settled frequency point
 vdd VDD 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source VREF 10k
-cref VREF 0 1p
+cref VREF 0 10p
 ven en_source 0 pwl(0 @enable_start@ 1n @enable_start@ 1.1n {vdd})
 ren en_source EN 1k
 

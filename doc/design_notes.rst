@@ -182,3 +182,13 @@ Off-state operating point singular in some mismatch samples
    10 pF reference filter or the trapezoidal method cured that in turn. The option is not used, and
    the two samples stay unmeasured under the range_high_mc row, which misses in every sample that
    runs. The DAC's nodes that float with EN low are the place to mend it.
+
+Benches
+-------
+
+Osc bench at fast stopped with "timestep too small"
+   The second enable transient (code 8) at the fast corner stopped at 3.9 us, with the reference
+   node named as the trouble. The benches drove VREF from 10 kohm with 1 pF, so every switching
+   edge kicked the reference through the bias OTA's input capacitance. The reference is now
+   decoupled with 10 pF at the pin in every bench, which the port table asks of the user, and the
+   osc bench runs to the end at fast.

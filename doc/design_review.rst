@@ -42,8 +42,9 @@ that produced them, as given in the README's results table.
        drift hot.
      - High
      - Transimpedance comparator with matched gain stages.
-     - schmitt bench prints both edge delays; run at 0 and 85 C and at 1.08 and 1.32 V. State:
-       about 2.1 ns an edge at typical, above the 1.5 ns of the plan.
+     - schmitt bench prints both edge delays; ``make review`` runs it at 0 and 85 C and at 1.08
+       and 1.32 V at each corner (Design review runs). State: 2.3 to 3.0 ns an edge with the real
+       DAC, above the 1.5 ns of the plan; still open.
    * - R5
      - Zero-current bias state after EN or a supply ramp.
      - High
@@ -54,7 +55,9 @@ that produced them, as given in the README's results table.
      - The DAC's gate line slews too slowly for the 2 us settle row.
      - High
      - DAC on its own buffered line with an enable boost.
-     - settle row at every corner; dac_settle bench.
+     - settle row at every corner; dac_settle bench in ``make review``. State: the DAC outputs
+       settle within 1 % by 0.85 us at fast, but code 8 at fast settles to only 1.75 % from 2 us
+       in the whole macro (osc bench); listed in signoff/pending.
    * - R7
      - Start-up window shorter than the row's 3 to 5 us.
      - Medium
@@ -64,12 +67,15 @@ that produced them, as given in the README's results table.
      - Top of the ramp at code 0 leaves the Ic source little headroom at 1.08 V.
      - Medium
      - Vx near 0.2 V; headroom checked at code 0.
-     - drift points at 1.08 V; codes bench at slow.
+     - headroom bench in ``make review``: Ic falls 1.1 % from the bottom to the top of the ramp
+       at code 0, slow, 1.08 V and 0 C, with 151 mV left before a 5 % drop; drift points at
+       1.08 V.
    * - R9
      - CI time underestimated.
      - Low
      - Bench costs measured and the table corrected.
-     - CI wall time in the README.
+     - CI time table in the README: about 330 core-minutes, 45 minutes on 8 cores, above the
+       30 minutes aimed at. State: still open.
    * - R10
      - Timing capacitor sized without the trigger delay.
      - Medium

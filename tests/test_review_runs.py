@@ -1,0 +1,63 @@
+"""Design review run collection tests"""
+
+import pytest
+
+import review_runs
+import spice_run
+from review_runs import ReviewError, collect, point_figures
+
+SCHMITT = ("td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
+
+
+def schmitt_run():
+    return next(run for run in review_runs.RUNS if run.bench == "schmitt")
+
+
+def test_known_figures(cases):
+    figures = point_figures((cases / "review_schmitt_ok.log").read_text(), SCHMITT, "ok")
+    assert figures == {"td_dn_ns": [3.012], "td_up_ns": [2.287], "il2h_ua": [29.71],
+                       "ih2l_ua": [9.204]}
+
+
+def test_edges_keep_their_names(cases):
+    figures = point_figures((cases / "review_schmitt_ok.log").read_text(), SCHMITT, "ok")
+    assert figures["td_dn_ns"][0] > figures["td_up_ns"][0]
+
+
+def test_garbled_figure_fails(cases):
+    with pytest.raises(ReviewError):
+        point_figures((cases / "review_schmitt_garbled.log").read_text(), SCHMITT, "garbled")
+
+
+def test_missing_figure_fails(cases):
+    with pytest.raises(ReviewError):
+        point_figures((cases / "review_schmitt_ok.log").read_text(), SCHMITT + ("pm_deg",), "ok")
+
+
+def test_failed_simulation_fails(cases):
+    with pytest.raises(spice_run.SpiceError):
+        point_figures("Error: measure td_dn failed!\ntd_dn_ns = 1\n", ("td_dn_ns",), "failed")
+
+
+def test_collect_records_each_point_and_failure(tmp_path, cases):
+    run = schmitt_run()
+    good = tmp_path / "spec" / "schmitt" / "typ_temp_0"
+    bad = tmp_path / "spec" / "schmitt" / "typ_temp_85"
+    good.mkdir(parents=True)
+    bad.mkdir(parents=True)
+    (good / "run.log").write_text((cases / "review_schmitt_ok.log").read_text())
+    points = dict(collect(tmp_path, run))
+    assert points["typ_temp_0"]["td_up_ns"] == [2.287]
+    assert points["typ_temp_85"].startswith("failed:")
+
+
+def test_collect_without_runs_fails(tmp_path):
+    points = collect(tmp_path, schmitt_run())
+    assert len(points) == 1 and points[0][1].startswith("no run folder")
+
+
+def test_table_shows_failures(tmp_path):
+    run = schmitt_run()
+    text = review_runs.table([(run, [("typ", "failed: no log"), ("slow", {"td_dn_ns": [1.5, 2.5]})])])
+    assert "failed: no log" in text
+    assert "td_dn_ns = 1.5, 2.5" in text

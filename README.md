@@ -36,7 +36,7 @@ stays at 50 % at every code.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VREF | analog in | 0.6 V reference; drives MOS gates only |
+| VREF | analog in | 0.6 V reference; drives MOS gates only, and needs at least 10 pF of decoupling at the pin (the benches drive it from 10 kohm) |
 | EN | in | high runs the oscillator; low turns every current off, discharges C and holds CLK low |
 | T0 to T6 | in | trim code, T0 the LSB; a higher code gives a higher frequency |
 | CLK | out | clock; the benches load it with the kit's sg13g2_buf_8 and 50 fF |
@@ -52,9 +52,9 @@ The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff,
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
 | osc_typ: code 64 | 19 to 21 MHz | 19.32 | | | osc |
-| osc: code 64 | 15 to 26 MHz | 19.32 | 14.79 (missed) | not run to the end, see below | osc |
-| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.75 | 49.85 to 49.98 | 48.86 (one value seen) | osc |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.16, 0.52 | 0.05 to 0.15 | 0.33 (one value seen) | osc |
+| osc: code 64 | 15 to 26 MHz | 19.32 | 14.79 (missed) | 21.49 | osc |
+| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.75 | 49.98, 49.85 | 48.86, 48.72 | osc |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.16, 0.52 | 0.13, 0.58 | 0.35, 1.75 (missed) | osc |
 | supply_current | at most 200 uA | 197.1 | | | osc |
 | range_low: code 0 | at most 20 MHz | 15.76 | 12.99 | 19.16 | codes |
 | range_high: code 127 | at least 20 MHz | 23.48 | 19.25 (missed) | 28.50 | codes |
@@ -83,9 +83,31 @@ Further figures that the benches print, from the same kind of runs:
 | trigger input resistance over 0 to 40 uA, share of Rin (%) | 6.1 | 1.9 | 30.9 | input_loop |
 | duty at codes 0 and 127 (%) | 49.5, 49.9 | 49.5, 49.8 | 49.9, 49.9 | codes |
 | bias loop crossover (MHz) | 10.8 | 11.4 | 9.1 | bias_loop |
+| charge source at code 0: Ic drop from 0.35 to 0.75 V (%), margin to a 5 % drop (mV) | 0.90, 256 | 1.12, 151 | 0.79, above 0.53 V | headroom |
 
 A settled point of the whole macro costs about 37 s of one core at typical (trim bench); the
 DAC's 172 transistors take about two thirds of it.
+
+## CI time
+
+The costs below are core-seconds a run, read from the run folders of a whole `signoff run` on
+2026-12-25 on 8 cores. Every range bench starts from EN low and waits 3 us for the DAC's gate line,
+because code 0 still reads 1 % fast 1.8 us after EN.
+
+| Bench | Runs | Core-seconds a run | Core-minutes |
+|---|---|---|---|
+| ends | 16 samples at fast, 16 at slow | 235 | 125 |
+| carries | 16 samples at typ | 350 | 93 |
+| trim (command) | 3 corners, 17 settled points each | 730 | 37 |
+| codes | 3 corners | 700 | 35 |
+| startup | 16 samples at slow | 88 | 23 |
+| osc, and its fault | 4 | 230 | 15 |
+| bias_loop, input_loop, noise | 22 | under 20 | 3 |
+| total | | | about 330 |
+
+That is about 45 minutes on 8 cores against the 30 minutes that CI aims at; the whole run on
+2026-12-25 took 65 minutes while other simulations shared the cores. The slow DAC line and the
+DAC's share of each point are the two costs to cut.
 
 ## Sign-off
 
@@ -113,7 +135,3 @@ CI (.ci/run) installs what it uses and calls `make test`.
 - doc/design_review.rst: the design review table, each case with the run that covers it.
 - doc/design_notes.rst: each design failure met on the way, with its cause and fix.
 
-The osc bench at fast was not run to the end on its own before this release: one run timed out
-while other runs shared the cores, and a second run, with the option rshunt=1e12 that is no longer
-used, stopped with "timestep too small". The fast duty and settle values above are the last ones
-printed by the osc bench inside an interrupted whole run of CI; its frequency at fast was not seen.
