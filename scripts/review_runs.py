@@ -46,6 +46,12 @@ RUNS = [
         "DAC gate line loop crossover and phase margin"),
     Run("R8", "headroom", "slow,typ,fast", "", ("ic_drop_pct", "margin_mv"),
         "charge source at code 0: Ic drop from 0.35 to 0.75 V and margin to a 5 % drop"),
+    Run("X1", "bias_dc", "fast", "vdd=1.08", ("iu_ua", "startup_ua", "off_na", "settle_ns"),
+        "bias at the fast and hot crossing with a low supply"),
+    Run("X2", "dac_settle", "fast", "vdd=1.08", ("settle_ns",),
+        "DAC settling at the fast and hot crossing with a low supply"),
+    Run("X3", "headroom", "fast", "vdd=1.08", ("ic_drop_pct", "margin_mv"),
+        "charge source headroom at the fast and hot crossing with a low supply"),
 ]
 
 
