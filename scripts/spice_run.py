@@ -17,7 +17,6 @@ FAILURE_PATTERNS = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"interrupted due to error", re.IGNORECASE),
-    re.compile(r"transient op started", re.IGNORECASE),
     re.compile(r"no such (vector|command)", re.IGNORECASE),
     re.compile(r"is not available or has zero length", re.IGNORECASE),
     re.compile(r"^\s*undefined parameter", re.IGNORECASE | re.MULTILINE),
@@ -47,9 +46,20 @@ def children_cpu_s() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
-def check_log(text: str, source: str = "ngspice log") -> None:
-    """Raise SpiceError when the log shows a failed run."""
-    for pattern in FAILURE_PATTERNS:
+TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
+
+
+def used_transient_op(text: str) -> bool:
+    return bool(TRANSIENT_OP.search(text))
+
+
+def check_log(text: str, source: str = "ngspice log", allow_transient_op: bool = False) -> None:
+    """Raise SpiceError when the log shows a failed run.
+
+    A transient op is refused unless allowed: it can leave a node floating or unsettled.
+    """
+    patterns = FAILURE_PATTERNS if allow_transient_op else FAILURE_PATTERNS + [TRANSIENT_OP]
+    for pattern in patterns:
         match = pattern.search(text)
         if match:
             start = text.rfind("\n", 0, match.start()) + 1

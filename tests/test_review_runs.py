@@ -61,3 +61,21 @@ def test_table_shows_failures(tmp_path):
     text = review_runs.table([(run, [("typ", "failed: no log"), ("slow", {"td_dn_ns": [1.5, 2.5]})])])
     assert "failed: no log" in text
     assert "td_dn_ns = 1.5, 2.5" in text
+
+
+def test_transient_fallback_is_marked_not_failed(tmp_path, cases):
+    run = schmitt_run()
+    folder = tmp_path / "spec" / "schmitt" / "typ_temp_85"
+    folder.mkdir(parents=True)
+    text = "Note: Transient op started\n" + (cases / "review_schmitt_ok.log").read_text()
+    (folder / "run.log").write_text(text)
+    point, figures = collect(tmp_path, run)[0]
+    assert point.endswith("(operating point by transient fallback)")
+    assert figures["td_dn_ns"] == [3.012]
+
+
+def test_failed_transient_op_still_fails(cases):
+    text = "Error: Transient op failed, timestep too small\n" + \
+        (cases / "review_schmitt_ok.log").read_text()
+    with pytest.raises(spice_run.SpiceError):
+        point_figures(text, SCHMITT, "failed op")
