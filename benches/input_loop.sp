@@ -48,16 +48,25 @@ echo "gm3_us = $&gm3_us"
 alter vcap dc = 0.52
 
 * return ratio and its margin
-ac dec 40 1e5 2e10
+ac dec 40 1 2e10
 let h = const.gm3*v(xschmitt.y)/i(vmeas)
 let t = h/(1 - h)
 let tmag = abs(t)
 meas ac fc when tmag=1 fall=1
 let ph = 180*cph(t)/pi
 meas ac phc find ph at=fc
-let pm_deg = 180 + phc
+meas ac ph_low find ph at=1
 let fc_mhz = fc*1e-6
 echo "fc_mhz = $&fc_mhz"
-echo "pm_deg = $&pm_deg"
+
+* unwrapped phase may start a whole turn away; report a margin only for negative feedback
+let turns = floor(ph_low/360 + 0.5)
+let ph_low_deg = ph_low - 360*turns
+let pm_deg = 180 + phc - 360*turns
+if abs(ph_low_deg) < 10
+  echo "pm_deg = $&pm_deg"
+else
+  echo "loop phase at 1 Hz is not near zero: wrong loop sign, no margin"
+end
 .endc
 .end

@@ -192,3 +192,12 @@ Osc bench at fast stopped with "timestep too small"
    edge kicked the reference through the bias OTA's input capacitance. The reference is now
    decoupled with 10 pF at the pin in every bench, which the port table asks of the user, and the
    osc bench runs to the end at fast.
+
+Input loop margin of 433 degrees
+   At slow and 85 C the input_loop bench printed a phase margin of 433 degrees. The sweep began
+   at 100 kHz, above the loop's dominant pole, so the unwrapped phase had no reference, and there
+   the return ratio's phase at low frequency is 180 degrees, which is positive feedback rather
+   than a margin. The sweep now starts at 1 Hz, the phase is taken modulo whole turns from its
+   1 Hz value, and the bench prints a margin only when that value is near zero, as the other loop
+   benches do. The slow corner at 85 C is a crossing outside the rows and is recorded in the
+   design review runs.
