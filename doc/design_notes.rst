@@ -66,6 +66,20 @@ Vx from stacked diodes
    took 3.7 ns. With 3u/0.5u diodes Vx fell 1 mV/K, but the follower had only 0.115 V of headroom
    at 0 C. The single diode was kept.
 
+Faster trigger spread the range under mismatch (second attempt on range_high, osc and drift)
+   A redrawn trigger levelled the shunt gate above the follower's drain, cascoded the I0 switch,
+   clamped the comparison node, shortened the first two inverters to 0.25 um, buffered the second
+   stage, and used a 10u/0.5u shunt and copy for a faster input loop. Its edges were 1.94 and
+   2.00 ns at typ, 2.98 and 2.92 ns at slow and 1.67 and 1.77 ns at fast (schmitt bench, against
+   3.02 and 2.26, 5.01 and 4.16, 2.47 and 2.34 ns), and the input resistance fell to 2.5, 1.8 and
+   5.8 % of Rin (input_loop). Code 64 at slow rose to 16.09 MHz (osc bench) and code 127 at slow
+   to 20.07 MHz (codes bench), both met, with code 0 at fast at 19.64 MHz and steps of 0.33 %.
+   But 16 mismatch samples of the ends bench at fast spread code 0 from 17.86 to 20.64 MHz
+   (sigma 3.2 %, about twice that of the kept trigger), and three samples passed 20 MHz, so
+   range_low_mc would have been lost. Halving the shunt and copy area explains a factor of about
+   1.4; the rest was not traced. The trigger was not kept. Its speed with the matching of the kept
+   input stage is the next step.
+
 Timing capacitor and duty
 -------------------------
 
