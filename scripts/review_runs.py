@@ -140,9 +140,11 @@ def signoff_sim(run: Run, out: Path, cores: int) -> None:
     subprocess.run(command, check=False)
 
 
-def revision() -> str:
+def revision(report: str) -> str:
+    """HEAD, and whether anything but the report itself differs from it."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{report}"],
+                           capture_output=True, text=True)
     name = result.stdout.strip() or "unknown"
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
@@ -167,7 +169,7 @@ def main(argv=None) -> int:
             print(f"review: {run.case} {run.bench} {point}: {state}", flush=True)
         results.append((run, points))
 
-    Path(args.report).write_text(report(results, revision(), datetime.date.today().isoformat()))
+    Path(args.report).write_text(report(results, revision(args.report), datetime.date.today().isoformat()))
     failed = sum(isinstance(figures, str) for _, points in results for _, figures in points)
     print(f"review: {failed} failed points, written to {args.report}")
     return 1 if failed else 0
