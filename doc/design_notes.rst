@@ -153,6 +153,35 @@ Supply current over budget
    output stages' standing currents and mirrors. The macro still meets its 200 uA row (see the
    results table); the DAC's own budget is not met.
 
+Boost ended before the bias had settled
+   In the macro, EN starts the bias and the DAC together. The boost sink (0.5u/1u, gate on bst)
+   pulled the line down in 0.13 us at fast, while pb was still near 1.0 V (settled 0.875 V), so
+   the end-level branch, an nb copy through the resistor units, carried a few % of its current and
+   set the end level at 1.15 V instead of 0.70 V. The boost stopped with the line near 0.89 V, 0.2 V
+   above its settled level, and the line amplifier (2 x 2.2 uA into some 40 pF) slewed the rest
+   over 2 us: at fast and code 8 the line was still 10 mV high at 2.5 us and the period crept from
+   54.3 ns to 55.4 ns (settle_err_pct 1.75 %). The DAC bench missed it because its bias comes from
+   ideal sources. Fixed by sinking the boost through a 6u/1u mirror of a pb unit (on a 0.5u/1u
+   diode, 39 to 44 uA) behind a short switch, so the boost runs at the pace of the bias current and
+   the line reaches the end level after the bias has settled (done at 1.16 us instead of 0.63 us at
+   fast with the real bias, EN at 0.5 us). The settle error is now 0.025 % (code 64) and 0.044 %
+   (code 8) at fast. With ideal bias the boost is slower than before at fast and slow, and the DAC
+   DC bench's first code, read 1.7 us after EN, is not quite settled there (i0_add first step 1.0046
+   LSB at fast against 1.0037).
+
+Long sink leaking into the line
+   A first mirrored sink of 12u/1u with no switch leaked about 0.2 uA at fast and 85 C and moved
+   the settled line by 2 mV, 2 % of every DAC current, since the line loop has little gain against
+   a current into the line. The short switch, off after the boost, leaks 2.7 nA, less than the old
+   sink's 5.5 nA.
+
+Boost sink too strong
+   A 12u/1u mirrored sink (about 85 uA) stays saturated down to the end level and ended the boost
+   15 mV past the settled line at typical; the DAC DC bench's first code was then 0.04 % off
+   (i0_add first step 1.019 LSB). Keeping the old 0.5u/1u sink in series with a 20u/1u mirror
+   restored the old stop at every corner, but that deck stopped with 'timestep too small' at node
+   vref in the osc bench at fast, so it was not kept.
+
 Whole circuit
 -------------
 
