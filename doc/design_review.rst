@@ -55,9 +55,10 @@ that produced them, as given in the README's results table.
      - The DAC's gate line slews too slowly for the 2 us settle row.
      - High
      - DAC on its own buffered line with an enable boost.
-     - settle row at every corner; dac_settle bench in ``make review``. State: the DAC outputs
-       settle within 1 % by 0.85 us at fast, but code 8 at fast settles to only 1.75 % from 2 us
-       in the whole macro (osc bench); listed in signoff/pending.
+     - settle row at every corner; dac_settle bench in ``make review``. State: code 8 at fast
+       settled to only 1.75 % from 2 us while the boost ended before the bias had settled; with
+       the boost paced by the bias current it settles to 0.044 % (osc bench), and the settle row is
+       met at every corner.
    * - R7
      - Start-up window shorter than the row's 3 to 5 us.
      - Medium

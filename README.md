@@ -51,10 +51,10 @@ The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff,
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_typ: code 64 | 19 to 21 MHz | 19.32 | | | osc |
-| osc: code 64 | 15 to 26 MHz | 19.32 | 14.79 (missed) | 21.49 | osc |
-| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.75 | 49.98, 49.85 | 48.86, 48.72 | osc |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.16, 0.52 | 0.13, 0.58 | 0.35, 1.75 (missed) | osc |
+| osc_typ: code 64 | 19 to 21 MHz | 19.33 | | | osc |
+| osc: code 64 | 15 to 26 MHz | 19.33 | 14.79 (missed) | 21.50 | osc |
+| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.76 | 49.99, 49.86 | 48.86, 48.71 | osc |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.004, 0.015 | 0.006, 0.004 | 0.025, 0.044 | osc |
 | supply_current | at most 200 uA | 197.1 | | | osc |
 | range_low: code 0 | at most 20 MHz | 15.76 | 12.99 | 19.16 | codes |
 | range_high: code 127 | at least 20 MHz | 23.48 | 19.25 (missed) | 28.50 | codes |
