@@ -244,3 +244,10 @@ Input loop margin of 433 degrees
    1 Hz value, and the bench prints a margin only when that value is near zero, as the other loop
    benches do. The slow corner at 85 C is a crossing outside the rows and is recorded in the
    design review runs.
+
+Off-state operating point after the paced boost
+   The paced boost sink left three nodes (bk, bg, bkp) between devices that are all off once the
+   boost ends or while EN is low. The codes bench at slow then found no operating point with EN
+   low, and one of 16 mismatch samples at slow still does not. The benches that start the whole
+   macro (fixture and trim point) give nodesets of 0 V for those nodes, where the simulator finds
+   them when it converges; the circuit is unchanged.
