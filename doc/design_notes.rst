@@ -234,7 +234,10 @@ Osc bench at fast stopped with "timestep too small"
    node named as the trouble. The benches drove VREF from 10 kohm with 1 pF, so every switching
    edge kicked the reference through the bias OTA's input capacitance. The reference is now
    decoupled with 10 pF at the pin in every bench, which the port table asks of the user, and the
-   osc bench runs to the end at fast.
+   osc bench runs to the end at fast. One mismatch sample of the ends bench at fast then stopped
+   the same way at 2.26 us. Both decks ran to the end with tighter absolute tolerances
+   (abstol 1e-13 A, vntol 0.1 uV) at no visible cost, and frequencies within 0.01 % of the runs
+   that had passed, so every simulation uses them. itl4=100 did not help.
 
 Input loop margin of 433 degrees
    At slow and 85 C the input_loop bench printed a phase margin of 433 degrees. The sweep began
