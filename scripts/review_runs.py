@@ -29,28 +29,32 @@ class Run:
         return f"{self.case.lower()}_{self.bench}_{point}"
 
 
+TRIGGER = ("td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
+BIAS = ("iu_ua", "startup_ua", "off_na", "settle_ns")
+HEADROOM = ("ic_drop_pct", "margin_mv")
+
 RUNS = [
     Run("R1", "dac_dc", "typ,slow,fast", "", ("step_lsb_max", "dnl_lsb_max", "compliance_pct"),
         "DAC output over all 128 codes: largest step and DNL in LSB (Ic, Id, I0 outputs)"),
     Run("R2", "input_loop", "typ,slow,fast", "temp=0,27,85", ("rin_pct", "pm_deg"),
         "trigger input resistance over 0 to 40 uA as a share of Rin, and input loop margin"),
-    Run("R4", "schmitt", "typ,slow,fast", "temp=0,85", ("td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua"),
+    Run("R4", "schmitt", "typ,slow,fast", "temp=0,85", TRIGGER,
         "trigger delay of each edge and thresholds at 0 and 85 C"),
-    Run("R4", "schmitt", "typ,slow,fast", "vdd=1.08,1.32", ("td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua"),
+    Run("R4", "schmitt", "typ,slow,fast", "vdd=1.08,1.32", TRIGGER,
         "trigger delay of each edge and thresholds at 1.08 and 1.32 V"),
-    Run("R5", "bias_dc", "typ,slow,fast", "", ("iu_ua", "startup_ua", "off_na", "settle_ns"),
+    Run("R5", "bias_dc", "typ,slow,fast", "", BIAS,
         "bias current, start-up injection, off current and settling after EN"),
     Run("R6", "dac_settle", "typ,slow,fast", "", ("settle_ns",),
-        "DAC output settling after EN at codes 0, 8, 64 and 127"),
+        "DAC output settling to 1 % after EN at codes 64 and 8"),
     Run("R6", "dac_line_loop", "typ,slow,fast", "", ("ugf_khz", "pm_deg"),
         "DAC gate line loop crossover and phase margin"),
-    Run("R8", "headroom", "slow,typ,fast", "", ("ic_drop_pct", "margin_mv"),
+    Run("R8", "headroom", "slow,typ,fast", "", HEADROOM,
         "charge source at code 0: Ic drop from 0.35 to 0.75 V and margin to a 5 % drop"),
-    Run("X1", "bias_dc", "fast", "vdd=1.08", ("iu_ua", "startup_ua", "off_na", "settle_ns"),
+    Run("X1", "bias_dc", "fast", "vdd=1.08", BIAS,
         "bias at the fast and hot crossing with a low supply"),
     Run("X2", "dac_settle", "fast", "vdd=1.08", ("settle_ns",),
         "DAC settling at the fast and hot crossing with a low supply"),
-    Run("X3", "headroom", "fast", "vdd=1.08", ("ic_drop_pct", "margin_mv"),
+    Run("X3", "headroom", "fast", "vdd=1.08", HEADROOM,
         "charge source headroom at the fast and hot crossing with a low supply"),
 ]
 
