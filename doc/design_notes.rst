@@ -235,9 +235,11 @@ Osc bench at fast stopped with "timestep too small"
    edge kicked the reference through the bias OTA's input capacitance. The reference is now
    decoupled with 10 pF at the pin in every bench, which the port table asks of the user, and the
    osc bench runs to the end at fast. One mismatch sample of the ends bench at fast then stopped
-   the same way at 2.26 us. Both decks ran to the end with tighter absolute tolerances
-   (abstol 1e-13 A, vntol 0.1 uV) at no visible cost, and frequencies within 0.01 % of the runs
-   that had passed, so every simulation uses them. itl4=100 did not help.
+   the same way at 2.26 us. Both decks ran to the end with a tighter truncation-error
+   tolerance (trtol 1 in place of 7), which shortens the time steps and costs about 20 % more
+   time; the frequencies moved by 0.07 %. Tighter absolute tolerances (abstol 1e-13 A,
+   vntol 0.1 uV) also cured both decks, but then the codes bench at slow and a mismatch sample
+   of the ends bench found no operating point with EN low. itl4=100 did not help.
 
 Input loop margin of 433 degrees
    At slow and 85 C the input_loop bench printed a phase margin of 433 degrees. The sweep began
