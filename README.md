@@ -48,6 +48,9 @@ comes from `signoff sim signoff/ilorel.toml BENCH --corner CORNER` on 2026-12-25
 corner, with the rows' own supply and temperature; the mismatch figures are 16 fixed-seed samples.
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V,
 85 C); the range and trim rows run at 1.2 V and 27 C at each corner's process.
+The osc rows are from runs after the DAC's boost was paced by the bias current; the other rows
+are from runs before that change and before the truncation tolerance was tightened (design
+notes), since the whole run with both was the CI run of this release.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
