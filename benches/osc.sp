@@ -25,7 +25,7 @@ repeat 2
   let tfb = 0
   meas tran tfa when v(clk)=0.6 rise=1 from=4.9u
   meas tran tfb when v(clk)=0.6 rise=11 from=4.9u
-  let running = tfb > tfa
+  let running = tfb gt tfa
   if running
     let perfin = (tfb - tfa)/10
     meas tran thigh integ v(clk) from=tfa to=tfb
