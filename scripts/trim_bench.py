@@ -32,8 +32,11 @@ SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interva
 
 # The operating point with EN high diverges at some codes. Such a point starts from the
 # operating point of another code and steps the trim inputs to its own code at 1 ns, as
-# the trim logic does; at 20.29 MHz this read 0.007 % from a plain start.
+# the trim logic does; at 20.29 MHz this read 0.007 % from a plain start. It is measured
+# from 0.75 us after the step, as long as the codes bench waits after its largest jump.
 START_CODES = (64, 0, 127)
+CODE_STEP_WAIT_S = 0.75e-6
+CODE_STEP_EDGES = 6
 
 # Last resort: start with EN low, enable at 1 ns and measure from 3 us, where the
 # frequency has settled to about 0.03 %. Such a point costs five times as much.
@@ -120,6 +123,13 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
     """Deck of one point; start is None, another code, or ENABLE_START."""
     enable_start = start == ENABLE_START
     start_code = start if isinstance(start, int) else None
+    measure_from, first_edge, last_edge = 0.0, FIRST_EDGE, LAST_EDGE
+    if enable_start:
+        measure_from, first_edge, last_edge = ENABLE_MEASURE_FROM_S, 1, 1 + LAST_EDGE - FIRST_EDGE
+        stop_s = ENABLE_STOP_S
+    elif start_code is not None:
+        measure_from, first_edge, last_edge = CODE_STEP_WAIT_S, 1, CODE_STEP_EDGES
+        stop_s = CODE_STEP_WAIT_S + stop_s * 2 / 3
     fields = {
         "header": corner.header.resolve(),
         "netlist": corner.netlist.resolve(),
@@ -128,11 +138,11 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "vdd": f"{vdd:g}",
         "threshold": f"{vdd / 2:g}",
         "step": f"{STEP_S:g}",
-        "stop": f"{ENABLE_STOP_S if enable_start else stop_s:g}",
+        "stop": f"{stop_s:g}",
         "enable_start": "0" if enable_start else "{vdd}",
-        "measure_from": f"{ENABLE_MEASURE_FROM_S:g}" if enable_start else "0",
-        "first_edge": 1 if enable_start else FIRST_EDGE,
-        "last_edge": 1 + LAST_EDGE - FIRST_EDGE if enable_start else LAST_EDGE,
+        "measure_from": f"{measure_from:g}",
+        "first_edge": first_edge,
+        "last_edge": last_edge,
         "preset": "* none after an enable start" if enable_start else ".ic v(xosc.vcap)=0.3",
     }
     for bit, level in enumerate(code_levels(code)):
@@ -140,6 +150,14 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
     for bit, level in enumerate(code_levels(code if start_code is None else start_code)):
         fields[f"s{bit}"] = level
     return render(template, fields)
+
+
+def start_name(start) -> str:
+    if start is None:
+        return "plain start"
+    if start == ENABLE_START:
+        return "started from EN low"
+    return f"started from code {start}"
 
 
 def read_point(log: str, vdd: float, temp: float, vref: float) -> float:
@@ -210,8 +228,7 @@ class PointRunner:
             cpu_s += run.cpu_s
             if OP_FAILED.search(run.log) and len(starts) > 1:
                 starts.pop(0)
-                start = "EN low" if starts[0] == ENABLE_START else f"code {starts[0]}"
-                print(f"trim: {where} found no operating point, starting from {start}", flush=True)
+                print(f"trim: {where} found no operating point, {start_name(starts[0])}", flush=True)
             elif SHORT_RUN.search(run.log) and stop_s < LONG_STOP_S and starts[0] != ENABLE_START:
                 print(f"trim: {where} has no edge {LAST_EDGE} in {stop_s * 1e6:g} us", flush=True)
                 stop_s = LONG_STOP_S
@@ -224,7 +241,7 @@ class PointRunner:
         if starts[0] is None:
             self.plain_start.setdefault(condition, []).append(code)
         print(f"trim: code {code} at {vdd:g} V and {temp:g} C gives {frequency / 1e6:.5f} MHz"
-              f" ({cpu_s:.1f} s of CPU)", flush=True)
+              f" ({start_name(starts[0])}, {cpu_s:.1f} s of CPU)", flush=True)
         return frequency
 
 

@@ -145,7 +145,7 @@ def canned_runs(monkeypatch, logs):
     return decks
 
 
-def test_point_without_operating_point_starts_from_another_code(tmp_path, cases, monkeypatch):
+def test_point_without_operating_point_starts_from_another_code(tmp_path, cases, monkeypatch, capsys):
     failed = (cases / "point_no_operating_point.log").read_text()
     good = (cases / "point_ok.log").read_text()
     decks = canned_runs(monkeypatch, [failed, failed, good])
@@ -155,11 +155,15 @@ def test_point_without_operating_point_starts_from_another_code(tmp_path, cases,
     assert len(decks) == 3
     assert "vt6 t6_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in decks[0]
     assert "vt3 t3_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in decks[0]
-    # from code 64, then from code 0
+    # from code 64, then from code 0, each measured 0.75 us after the code step
     assert "vt3 t3_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[1]
+    assert "rise=1 from=7.5e-07" in decks[1] and "rise=6 from=7.5e-07" in decks[1]
+    assert "tran 5e-11 1.15e-06" in decks[1]
+    assert "rise=5 from=0" in decks[0]
     assert "vt6 t6_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})" in decks[1]
     assert "vt6 t6_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[2]
     assert runner.cpu_s == [3.0]
+    assert "started from code 0, 3.0 s of CPU" in capsys.readouterr().out
 
 
 def test_nearest_plain_start_is_tried_first(tmp_path, cases, monkeypatch):
