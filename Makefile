@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ilorel.toml
 PYTHON ?= python3
 
-.PHONY: all netlists stimuli test unit signoff review
+.PHONY: all netlists stimuli test unit signoff review crossings shares
 
 all: netlists
 	signoff sim $(CONFIG) osc --corner typ
@@ -42,6 +42,12 @@ stimuli:
 	$(STEPS) 15,16,31,32,63,64 0,3.8,4.6,5.8,6.6,7.8 "carries bench trim bits" > benches/carries_bits.spice
 	$(STEPS) 0,127 0,3.8 "ends bench trim bits" > benches/ends_bits.spice
 
-# design review runs, recorded in doc/review_runs.rst whether they pass or fail
+# design review runs and crossings, recorded in doc/review_runs.rst whether they pass or fail
 review: netlists
 	$(PYTHON) scripts/review_runs.py
+
+crossings: review
+
+# drift shares of each block at the three corners, recorded in doc/drift_shares.rst
+shares: netlists
+	$(PYTHON) scripts/review_runs.py --set shares

@@ -79,3 +79,21 @@ def test_failed_transient_op_still_fails(cases):
         (cases / "review_schmitt_ok.log").read_text()
     with pytest.raises(spice_run.SpiceError):
         point_figures(text, SCHMITT, "failed op")
+
+
+def test_every_printed_figure_is_kept_when_none_are_named(cases):
+    figures = point_figures((cases / "review_schmitt_ok.log").read_text(), None, "ok")
+    assert set(SCHMITT) <= set(figures)
+
+
+def test_log_with_no_figure_fails_when_none_are_named():
+    with pytest.raises(ReviewError):
+        point_figures("shares: corner typ\n", None, "empty")
+
+
+def test_command_log_is_read_where_no_run_log_is(tmp_path, cases):
+    run = schmitt_run()
+    folder = tmp_path / "spec" / "schmitt" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text((cases / "review_schmitt_ok.log").read_text())
+    assert collect(tmp_path, run)[0][1]["il2h_ua"] == [29.71]
