@@ -24,6 +24,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rhigh")
 BIAS_LINES = ("pb", "nb")
 BIAS_CELL = "ilorel_bias"
+MACRO_PREFIX = "ilorel_"
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
@@ -48,8 +49,11 @@ def device(line: str):
     return None
 
 
-def group_of(cell: str, model: str, nodes: list) -> str:
-    """Drift group of one device: resistors, the bias and its mirrors, or its own cell."""
+def group_of(cell: str, model: str, nodes: list):
+    """Drift group of one device: resistors, the bias and its mirrors, or its own cell; None
+    outside the macro (the clock load)."""
+    if not cell.startswith(MACRO_PREFIX):
+        return None
     if model in RESISTOR_MODELS:
         return "resistors"
     if cell == BIAS_CELL or (len(nodes) >= 2 and nodes[1] in BIAS_LINES):
@@ -92,7 +96,7 @@ def groups(netlist: str) -> list:
             cell = None
         elif cell and device(line):
             name = group_of(cell, *device(line))
-            if name not in found:
+            if name and name not in found:
                 found.append(name)
     return found
 

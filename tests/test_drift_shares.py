@@ -34,8 +34,12 @@ def test_only_the_group_is_heated(cells):
     assert heated_lines(drift_shares.heat(cells, "mirrors", -27)) == ["XM1 trise=-27", "XM1 trise=-27", "XM1 trise=-27"]
 
 
-def test_devices_outside_a_cell_are_left_alone(cells):
-    assert "XM9 out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n" in drift_shares.heat(cells, "tcap", 58)
+def test_devices_outside_the_macro_are_left_alone(cells):
+    heated = drift_shares.heat(cells, "tcap", 58)
+    assert "XM9 out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n" in heated
+    assert "XM9 X A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n" in heated
+    with pytest.raises(ShareError):
+        drift_shares.heat(cells, "sg13g2_buf_8", 58)
 
 
 def test_missing_group_is_refused(cells):

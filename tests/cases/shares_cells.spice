@@ -14,4 +14,7 @@ XC1 vb VSS cap_cmim w=15u l=15u m=1
 XM1 ic_add pb VDD VDD sg13_lv_pmos w=80u l=2u ng=20 m=1
 XM2 vcap dn ic_add VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 .ends
+.subckt sg13g2_buf_8 X A VDD VSS
+XM9 X A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
 XM9 out in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
