@@ -256,3 +256,15 @@ Off-state operating point after the paced boost
    low, and one of 16 mismatch samples at slow still does not. The benches that start the whole
    macro (fixture and trim point) give nodesets of 0 V for those nodes, where the simulator finds
    them when it converges; the circuit is unchanged.
+
+Osc bench wrote a file instead of comparing
+   ``let running = tfb > tfa`` in the osc bench took ``>`` as an output redirection, so running
+   became tfb and a file named tfa was written in the run folder. The flag was true whenever a
+   last edge was found, which is also what the comparison meant, so no figure was wrong. The bench
+   now compares with ``gt``, and no ``let`` in the benches uses ``<`` or ``>``.
+
+Trim points from another code measured too early
+   A trim point that found no operating point at its own code started from another code and was
+   measured from its fifth rising edge, 0.2 to 0.5 us after the code step, while the codes bench
+   waits 0.35 to 0.75 us after a step. Such a point is now measured over five periods from 0.75 us
+   after the step, and the trim bench prints which start every point used.
