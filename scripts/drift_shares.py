@@ -102,7 +102,10 @@ def groups(netlist: str) -> list:
 
 
 def split_supply(top: str, instance: str) -> str:
-    """The top level with one block on a supply of its own, set by the parameter vdd_group."""
+    """The top level with one block on a supply of its own, set by the parameter vdd_group.
+
+    The PMOS bias line pb is referred to the supply, so the block sees pb moved with its own
+    supply: every mirror keeps its current, and only what the supply itself moves is left."""
     lines = []
     split = 0
     inside = False
@@ -113,11 +116,13 @@ def split_supply(top: str, instance: str) -> str:
         elif words and words[0].lower() == ".ends":
             if inside and split:
                 lines.append("vgroup VDD_GROUP VSS {vdd_group}")
+                lines.append("vshift pb_group pb {vdd_group - vdd}")
             inside = False
         if inside and words and words[0] == instance:
             if "VDD" not in words[1:]:
                 raise ShareError(f"{instance} has no VDD connection")
             words[words.index("VDD", 1)] = "VDD_GROUP"
+            words = words[:1] + [("pb_group" if word == "pb" else word) for word in words[1:]]
             line = " ".join(words)
             split += 1
         lines.append(line)

@@ -54,9 +54,12 @@ def test_device_heated_twice_is_refused(cells):
 
 def test_one_block_gets_its_own_supply():
     split = drift_shares.split_supply(TOP, "xschmitt")
-    assert "xschmitt VDD_GROUP VSS EN pb nb vcap i0_add up dn ilorel_schmitt" in split
+    assert "xschmitt VDD_GROUP VSS EN pb_group nb vcap i0_add up dn ilorel_schmitt" in split
     assert "xbias VDD VSS VREF EN pb nb ilorel_bias" in split
     assert split.index("vgroup VDD_GROUP VSS {vdd_group}") < split.index(".ends")
+    # pb follows the block's own supply, for the bias as for any other block
+    assert split.index("vshift pb_group pb {vdd_group - vdd}") < split.index(".ends")
+    assert "xbias VDD_GROUP VSS VREF EN pb_group nb ilorel_bias" in drift_shares.split_supply(TOP, "xbias")
     assert drift_shares.blocks(TOP) == ["xbias", "xschmitt"]
 
 
