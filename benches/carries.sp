@@ -1,39 +1,35 @@
 * Ilorel trim steps at the major carries
-* Each of the codes 15 16 31 32 63 64 starts from the operating point with EN high and the
-* capacitor preset above the upper threshold, as the ends bench does, and rising edges 5 to 9
-* are measured. The 0.1 ns step reads every code about 0.2 % fast, the same at every code, so
-* the steps keep their meaning.
+* One transient: EN rises at 10 ns and the DAC line settles for 3 us, then the code runs
+* 15 16 31 32 63 64. Each code is measured over four periods from 0.35 us after its step; the
+* first code of each pair follows a jump and gets 1.2 us, measured from 0.75 us. The 0.1 ns step
+* reads every code about 0.2 % fast, the same at every code, so the steps keep their meaning.
 .include benches/fixture.spice
-.include benches/code_dc.spice
-.param code=15
 
 * supply and enable through their source impedance
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
-ven ensrc 0 {vdd}
+ven ensrc 0 pwl(0 0 10n 0 10.2n {vdd})
 ren ensrc en 1k
 
-* start in the discharge phase
-.ic v(xosc.vcap)=0.8
+* code sequence
+.include benches/carries_bits.spice
 
 .control
 save v(clk)
-let fl = vector(6)*0
-let codes = vector(6)
-compose codes values 15 16 31 32 63 64
+tran 0.1n 8.6u
 
-* frequency at each code
+* frequency in each segment
+let fl = vector(6)*0
+let starts = vector(6)
+compose starts values 3.35 4.15 5.35 6.15 7.35 8.15
 let i = 0
 repeat 6
-  let code_now = codes[i]
-  alterparam code = $&code_now
-  reset
-  tran 0.1n 0.7u
-  meas tran ta when v(clk)=0.6 rise=5
-  meas tran tb when v(clk)=0.6 rise=9
+  let ts = starts[i]*1e-6
+  meas tran ta when v(clk)=0.6 rise=1 from=$&ts
+  meas tran tb when v(clk)=0.6 rise=5 from=$&ts
   let fl[i] = 4/(tb - ta)
   let fnow = fl[i]
-  echo "code $&code_now: $&fnow Hz"
+  echo "segment $&i: $&fnow Hz"
   let i = i + 1
 end
 

@@ -1,42 +1,39 @@
 * Ilorel trim range and step: frequency at selected codes
-* Each of the codes 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127 starts from the operating point
-* with EN high and the capacitor preset above the upper threshold, so the trigger starts in its
-* discharge phase, and rising edges 5 to 9 are measured. The 0.1 ns step reads every code about
+* One transient: EN rises at 10 ns and the DAC line settles for 3 us, then the code steps every
+* 0.8 us through 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127. Each code is measured over four
+* periods from 0.35 us after its step, once the DAC outputs have settled; code 126 follows the
+* largest jump and gets 1.2 us, measured from 0.75 us. The 0.1 ns step reads every code about
 * 0.2 % fast, the same at every code, so the steps and the range ends keep their meaning.
 .include benches/fixture.spice
-.include benches/code_dc.spice
-.param code=0
 
 * supply and enable through their source impedance
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
-ven ensrc 0 {vdd}
+ven ensrc 0 pwl(0 0 10n 0 10.2n {vdd})
 ren ensrc en 1k
 
-* start in the discharge phase
-.ic v(xosc.vcap)=0.8
+* code sequence
+.include benches/codes_bits.spice
 
 .control
 save v(clk)
+tran 0.1n 15.4u
+
+* frequency and duty in each segment
 let fl = vector(15)*0
 let dl = vector(15)*0
-let codes = vector(15)
-compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127
-
-* frequency and duty at each code
+let starts = vector(15)
+compose starts values 3.35 4.15 4.95 5.75 6.55 7.35 8.15 8.95 9.75 10.55 11.35 12.15 12.95 14.15 14.95
 let i = 0
 repeat 15
-  let code_now = codes[i]
-  alterparam code = $&code_now
-  reset
-  tran 0.1n 0.8u
-  meas tran ta when v(clk)=0.6 rise=5
-  meas tran tb when v(clk)=0.6 rise=9
+  let ts = starts[i]*1e-6
+  meas tran ta when v(clk)=0.6 rise=1 from=$&ts
+  meas tran tb when v(clk)=0.6 rise=5 from=$&ts
   meas tran tf when v(clk)=0.6 fall=1 from=ta
   let fl[i] = 4/(tb - ta)
   let dl[i] = 100*(tf - ta)*4/(tb - ta)
   let fnow = fl[i]
-  echo "code $&code_now: $&fnow Hz"
+  echo "segment $&i: $&fnow Hz"
   let i = i + 1
 end
 
