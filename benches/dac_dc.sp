@@ -1,15 +1,18 @@
 Ilorel trim DAC transfer over all codes, and output compliance
 
-* bench bias on its own supply: unit diodes fed from ideal 2.5 uA sources
-vbias vb 0 {vdd}
-ipb pb 0 2.5u
-xdp pb pb vb vb sg13_lv_pmos w=4u l=2u ng=1 m=1
-inb vb nb 2.5u
-xdn nb nb 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+* bias cell from the reference, enabled at 0.1 us; the DAC's EN follows at 1.0 us
+vref vrsrc 0 {vref}
+rref vrsrc vref 10k
+cref vref 0 10p
+vbe bensrc 0 pwl(0 0 0.1u 0 0.1002u {vdd})
+rbe bensrc ben 1k
+xbias vdd 0 vref ben pb nb ilorel_bias
+cw_pb pb 0 15f
+cw_nb nb 0 15f
 
-* DAC supply; enable at 0.1 us through 1 kohm with a 200 ps edge
+* DAC supply; enable at 1.0 us through 1 kohm with a 200 ps edge
 vdd vdd 0 {vdd}
-ven en0 0 pwl(0 0 0.1u 0 0.1002u {vdd})
+ven en0 0 pwl(0 0 1.0u 0 1.0002u {vdd})
 ren en0 en 1k
 
 * code counter from 1.5 us on: bit k toggles every 2^k steps of 0.4 us
