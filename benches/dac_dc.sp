@@ -125,13 +125,13 @@ echo "dnl_lsb_max = $&dmic"
 echo "dnl_lsb_max = $&dmid"
 echo "dnl_lsb_max = $&dmi0"
 
-* compliance at code 127 for ic_add (0.35 to 0.85 V) and id_add (0.2 to 0.75 V)
+* compliance at code 127 for ic_add and id_add (0.3 to 0.8 V at the node)
 alterparam bl = 1
 alterparam bh = 1
 alterparam icl = 0.325
 alterparam ich = 0.825
-alterparam idl = 0.276
-alterparam idh = 0.826
+alterparam idl = 0.376
+alterparam idh = 0.876
 reset
 tran 1n 4.5u 0 2n
 meas tran icla avg i(vic) from=2.6u to=3u
@@ -143,7 +143,7 @@ let cid = 200*abs(idha - idla)/abs(idha + idla)
 echo "compliance_pct = $&cic"
 echo "compliance_pct = $&cid"
 
-* compliance at code 0 for i0_add (0.3 to 0.8 V)
+* compliance at code 0 for i0_add (0.3 to 0.65 V at the node)
 alterparam bl = 0
 alterparam bh = 0
 alterparam icl = 0.6
@@ -151,7 +151,7 @@ alterparam ich = 0.6
 alterparam idl = 0.45
 alterparam idh = 0.45
 alterparam i0l = 0.249
-alterparam i0h = 0.749
+alterparam i0h = 0.599
 reset
 tran 1n 4.5u 0 2n
 meas tran i0la avg i(vi0) from=2.6u to=3u

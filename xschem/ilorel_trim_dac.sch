@@ -79,7 +79,7 @@ C {lab_pin.sym} 820 270 0 1 {name=lMNM_d lab=e}
 C {lab_pin.sym} 820 300 0 1 {name=lMNM_b lab=VSS}
 C {lab_pin.sym} 820 330 0 1 {name=lMNM_s lab=VSS}
 T {two reference copies against the target} 780 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPT l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPT l=2u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=lMPT_g lab=pbd}
 C {lab_pin.sym} 1220 270 0 1 {name=lMPT_s lab=VDD}
 C {lab_pin.sym} 1220 300 0 1 {name=lMPT_b lab=VDD}
@@ -230,199 +230,239 @@ C {lab_pin.sym} 1620 870 0 1 {name=lMC6_s lab=s6}
 C {lab_pin.sym} 1620 900 0 1 {name=lMC6_b lab=VDD}
 C {lab_pin.sym} 1620 930 0 1 {name=lMC6_d lab=c}
 T {to complement sum, on with T6 low} 1580 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MUT l=70u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MUT l=70u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=lMUT_g lab=ln}
 C {lab_pin.sym} 2020 870 0 1 {name=lMUT_s lab=VDD}
 C {lab_pin.sym} 2020 900 0 1 {name=lMUT_b lab=VDD}
 C {lab_pin.sym} 2020 930 0 1 {name=lMUT_d lab=t}
-T {one unit always in the true sum, so that its mirrors never run at zero current} 1980 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MUC l=70u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 units always in the true sum, so that its mirrors never run at zero current} 1980 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MUC l=70u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 900 0 0 {name=lMUC_g lab=ln}
 C {lab_pin.sym} 2420 870 0 1 {name=lMUC_s lab=VDD}
 C {lab_pin.sym} 2420 900 0 1 {name=lMUC_b lab=VDD}
 C {lab_pin.sym} 2420 930 0 1 {name=lMUC_d lab=c}
-T {one unit always in the complement sum} 2380 950 0 0 0.2 0.2 {}
+T {2 units always in the complement sum} 2380 950 0 0 0.2 0.2 {}
 T {true sum: id_add and the ic fold} 0 1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MTC l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MTC l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=lMTC_g lab=vcn}
 C {lab_pin.sym} 20 1070 0 1 {name=lMTC_d lab=t}
 C {lab_pin.sym} 20 1100 0 1 {name=lMTC_b lab=VSS}
 C {lab_pin.sym} 20 1130 0 1 {name=lMTC_s lab=tm}
-T {true diode cascode, matches the output drains} -20 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MDT l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {true diode cascode, sets the diode drain near 0.2 V} -20 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MDT l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1100 0 0 {name=lMDT_g lab=t}
 C {lab_pin.sym} 420 1070 0 1 {name=lMDT_d lab=tm}
 C {lab_pin.sym} 420 1100 0 1 {name=lMDT_b lab=VSS}
 C {lab_pin.sym} 420 1130 0 1 {name=lMDT_s lab=VSS}
-T {true sum diode, two 1u fingers} 380 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MNID l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {true sum diode, four 1u fingers} 380 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MNID l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1100 0 0 {name=lMNID_g lab=t}
 C {lab_pin.sym} 820 1070 0 1 {name=lMNID_d lab=idm}
 C {lab_pin.sym} 820 1100 0 1 {name=lMNID_b lab=VSS}
 C {lab_pin.sym} 820 1130 0 1 {name=lMNID_s lab=VSS}
-T {id_add: three fingers, 1.5 of the true sum} 780 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MNIDC l=1u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1100 0 0 {name=lMNIDC_g lab=vcn}
+T {id_add: six fingers, 1.5 of the true sum} 780 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MNIDC l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1100 0 0 {name=lMNIDC_g lab=gr}
 C {lab_pin.sym} 1220 1070 0 1 {name=lMNIDC_d lab=id_add}
 C {lab_pin.sym} 1220 1100 0 1 {name=lMNIDC_b lab=VSS}
 C {lab_pin.sym} 1220 1130 0 1 {name=lMNIDC_s lab=idm}
-T {id_add cascode} 1180 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MNIC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {id_add regulated cascode} 1180 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MNIC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=lMNIC_g lab=t}
 C {lab_pin.sym} 1620 1070 0 1 {name=lMNIC_d lab=icn}
 C {lab_pin.sym} 1620 1100 0 1 {name=lMNIC_b lab=VSS}
 C {lab_pin.sym} 1620 1130 0 1 {name=lMNIC_s lab=VSS}
-T {ic fold: one finger, half the true sum} 1580 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MNICC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ic fold: two fingers, half the true sum} 1580 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MNICC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1100 0 0 {name=lMNICC_g lab=vcn}
 C {lab_pin.sym} 2020 1070 0 1 {name=lMNICC_d lab=pc}
 C {lab_pin.sym} 2020 1100 0 1 {name=lMNICC_b lab=VSS}
 C {lab_pin.sym} 2020 1130 0 1 {name=lMNICC_s lab=icn}
 T {ic fold cascode} 1980 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MDPC l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MDPC l=0.5u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 1100 0 0 {name=lMDPC_g lab=pc}
 C {lab_pin.sym} 2420 1070 0 1 {name=lMDPC_s lab=VDD}
 C {lab_pin.sym} 2420 1100 0 1 {name=lMDPC_b lab=VDD}
 C {lab_pin.sym} 2420 1130 0 1 {name=lMDPC_d lab=pcm}
-T {ic fold diode} 2380 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MPCC l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ic fold diode, same density as MPIC} 2380 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MPCC l=1u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 1100 0 0 {name=lMPCC_g lab=vcp}
 C {lab_pin.sym} 2820 1070 0 1 {name=lMPCC_s lab=pcm}
 C {lab_pin.sym} 2820 1100 0 1 {name=lMPCC_b lab=VDD}
 C {lab_pin.sym} 2820 1130 0 1 {name=lMPCC_d lab=pc}
 T {ic fold diode cascode, matches the output drain} 2780 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPIC l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPIC l=0.5u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1300 0 0 {name=lMPIC_g lab=pc}
 C {lab_pin.sym} 20 1270 0 1 {name=lMPIC_s lab=VDD}
 C {lab_pin.sym} 20 1300 0 1 {name=lMPIC_b lab=VDD}
 C {lab_pin.sym} 20 1330 0 1 {name=lMPIC_d lab=icm}
-T {ic_add mirror, 1:1} -20 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MPICC l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ic_add mirror 1:1, W/L 6 so that 0.1 V saturates it at 2.5 uA} -20 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MPICC l=1u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1300 0 0 {name=lMPICC_g lab=vcp}
 C {lab_pin.sym} 420 1270 0 1 {name=lMPICC_s lab=icm}
 C {lab_pin.sym} 420 1300 0 1 {name=lMPICC_b lab=VDD}
 C {lab_pin.sym} 420 1330 0 1 {name=lMPICC_d lab=ic_add}
 T {ic_add cascode} 380 1350 0 0 0.2 0.2 {}
-T {complement sum: the i0 fold} 0 1440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MCC l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=lMCC_g lab=vcn}
-C {lab_pin.sym} 20 1470 0 1 {name=lMCC_d lab=c}
-C {lab_pin.sym} 20 1500 0 1 {name=lMCC_b lab=VSS}
-C {lab_pin.sym} 20 1530 0 1 {name=lMCC_s lab=cm}
-T {complement diode cascode} -20 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MDC l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=lMDC_g lab=c}
-C {lab_pin.sym} 420 1470 0 1 {name=lMDC_d lab=cm}
-C {lab_pin.sym} 420 1500 0 1 {name=lMDC_b lab=VSS}
-C {lab_pin.sym} 420 1530 0 1 {name=lMDC_s lab=VSS}
-T {complement sum diode, two 1u fingers} 380 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1500 0 0 {name=lMNC_g lab=c}
-C {lab_pin.sym} 820 1470 0 1 {name=lMNC_d lab=i0n}
-C {lab_pin.sym} 820 1500 0 1 {name=lMNC_b lab=VSS}
-C {lab_pin.sym} 820 1530 0 1 {name=lMNC_s lab=VSS}
-T {i0 fold: one finger, half the complement sum} 780 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MNCC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1500 0 0 {name=lMNCC_g lab=vcn}
-C {lab_pin.sym} 1220 1470 0 1 {name=lMNCC_d lab=p0}
-C {lab_pin.sym} 1220 1500 0 1 {name=lMNCC_b lab=VSS}
-C {lab_pin.sym} 1220 1530 0 1 {name=lMNCC_s lab=i0n}
-T {i0 fold cascode} 1180 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=MDP0 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1500 0 0 {name=lMDP0_g lab=p0}
-C {lab_pin.sym} 1620 1470 0 1 {name=lMDP0_s lab=VDD}
-C {lab_pin.sym} 1620 1500 0 1 {name=lMDP0_b lab=VDD}
-C {lab_pin.sym} 1620 1530 0 1 {name=lMDP0_d lab=p0m}
-T {i0 fold diode} 1580 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MP0C l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 1500 0 0 {name=lMP0C_g lab=vcp}
-C {lab_pin.sym} 2020 1470 0 1 {name=lMP0C_s lab=p0m}
-C {lab_pin.sym} 2020 1500 0 1 {name=lMP0C_b lab=VDD}
-C {lab_pin.sym} 2020 1530 0 1 {name=lMP0C_d lab=p0}
-T {i0 fold diode cascode} 1980 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=MPI0 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 1500 0 0 {name=lMPI0_g lab=p0}
-C {lab_pin.sym} 2420 1470 0 1 {name=lMPI0_s lab=VDD}
-C {lab_pin.sym} 2420 1500 0 1 {name=lMPI0_b lab=VDD}
-C {lab_pin.sym} 2420 1530 0 1 {name=lMPI0_d lab=i0m}
-T {i0_add mirror, 2:1 back to the complement sum} 2380 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=MPI0C l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 1500 0 0 {name=lMPI0C_g lab=vcp}
-C {lab_pin.sym} 2820 1470 0 1 {name=lMPI0C_s lab=i0m}
-C {lab_pin.sym} 2820 1500 0 1 {name=lMPI0C_b lab=VDD}
-C {lab_pin.sym} 2820 1530 0 1 {name=lMPI0C_d lab=i0_add}
-T {i0_add cascode} 2780 1550 0 0 0.2 0.2 {}
-T {cascode biases} 0 1640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPVN l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1700 0 0 {name=lMPVN_g lab=pbd}
-C {lab_pin.sym} 20 1670 0 1 {name=lMPVN_s lab=VDD}
-C {lab_pin.sym} 20 1700 0 1 {name=lMPVN_b lab=VDD}
-C {lab_pin.sym} 20 1730 0 1 {name=lMPVN_d lab=vcn}
-T {vcn feed, 1/16 pb unit} -20 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MNVN l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1700 0 0 {name=lMNVN_g lab=vcn}
-C {lab_pin.sym} 420 1670 0 1 {name=lMNVN_d lab=vcn}
-C {lab_pin.sym} 420 1700 0 1 {name=lMNVN_b lab=VSS}
-C {lab_pin.sym} 420 1730 0 1 {name=lMNVN_s lab=VSS}
-T {vcn diode, long for about 0.2 V on the mirror drains} 380 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNVP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1700 0 0 {name=lMNVP_g lab=d}
-C {lab_pin.sym} 820 1670 0 1 {name=lMNVP_d lab=vcp}
-C {lab_pin.sym} 820 1700 0 1 {name=lMNVP_b lab=VSS}
-C {lab_pin.sym} 820 1730 0 1 {name=lMNVP_s lab=VSS}
-T {vcp feed from the reference, about 0.2 uA} 780 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1700 0 0 {name=MPVP l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1700 0 0 {name=lMPVP_g lab=vcp}
-C {lab_pin.sym} 1220 1670 0 1 {name=lMPVP_s lab=VDD}
-C {lab_pin.sym} 1220 1700 0 1 {name=lMPVP_b lab=VDD}
-C {lab_pin.sym} 1220 1730 0 1 {name=lMPVP_d lab=vcp}
-T {vcp diode, about 0.15 V on the mirror drains} 1180 1750 0 0 0.2 0.2 {}
-T {resistors} 0 1840 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RL w=2u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1870 0 0 {name=lRL_p lab=ln}
-C {lab_pin.sym} 0 1930 0 0 {name=lRL_m lab=lref}
-T {reference gate link, about 0.2 kohm; the loop bench opens it} 40 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1900 0 0 {name=RS w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1870 0 0 {name=lRS_p lab=es}
-C {lab_pin.sym} 800 1930 0 0 {name=lRS_m lab=VSS}
-T {error diode degeneration, about 30 kohm: widens the pull-down range} 840 1900 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 2040 0 0 0.25 0.25 {}
-C {capa.sym} 0 2100 0 0 {name=Cw1 m=1 value=100f}
-C {lab_pin.sym} 0 2070 0 0 {name=lCw1_p lab=ln}
-C {lab_pin.sym} 0 2130 0 0 {name=lCw1_m lab=VSS}
-C {capa.sym} 200 2100 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 200 2070 0 0 {name=lCw2_p lab=t}
-C {lab_pin.sym} 200 2130 0 0 {name=lCw2_m lab=VSS}
-C {capa.sym} 400 2100 0 0 {name=Cw3 m=1 value=10f}
-C {lab_pin.sym} 400 2070 0 0 {name=lCw3_p lab=c}
-C {lab_pin.sym} 400 2130 0 0 {name=lCw3_m lab=VSS}
-C {capa.sym} 600 2100 0 0 {name=Cw4 m=1 value=3f}
-C {lab_pin.sym} 600 2070 0 0 {name=lCw4_p lab=e}
-C {lab_pin.sym} 600 2130 0 0 {name=lCw4_m lab=VSS}
-C {capa.sym} 800 2100 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 800 2070 0 0 {name=lCw5_p lab=d}
-C {lab_pin.sym} 800 2130 0 0 {name=lCw5_m lab=VSS}
-C {capa.sym} 1000 2100 0 0 {name=Cw6 m=1 value=3f}
-C {lab_pin.sym} 1000 2070 0 0 {name=lCw6_p lab=pc}
-C {lab_pin.sym} 1000 2130 0 0 {name=lCw6_m lab=VSS}
-C {capa.sym} 1200 2100 0 0 {name=Cw7 m=1 value=3f}
-C {lab_pin.sym} 1200 2070 0 0 {name=lCw7_p lab=p0}
-C {lab_pin.sym} 1200 2130 0 0 {name=lCw7_m lab=VSS}
-C {capa.sym} 1400 2100 0 0 {name=Cw8 m=1 value=3f}
-C {lab_pin.sym} 1400 2070 0 0 {name=lCw8_p lab=vcn}
-C {lab_pin.sym} 1400 2130 0 0 {name=lCw8_m lab=VSS}
-C {capa.sym} 1600 2100 0 0 {name=Cw9 m=1 value=5f}
-C {lab_pin.sym} 1600 2070 0 0 {name=lCw9_p lab=vcp}
-C {lab_pin.sym} 1600 2130 0 0 {name=lCw9_m lab=VSS}
-C {capa.sym} 1800 2100 0 0 {name=Cw10 m=1 value=5f}
-C {lab_pin.sym} 1800 2070 0 0 {name=lCw10_p lab=ic_add}
-C {lab_pin.sym} 1800 2130 0 0 {name=lCw10_m lab=VSS}
-C {capa.sym} 2000 2100 0 0 {name=Cw11 m=1 value=5f}
-C {lab_pin.sym} 2000 2070 0 0 {name=lCw11_p lab=id_add}
-C {lab_pin.sym} 2000 2130 0 0 {name=lCw11_m lab=VSS}
-C {capa.sym} 2200 2100 0 0 {name=Cw12 m=1 value=5f}
-C {lab_pin.sym} 2200 2070 0 0 {name=lCw12_p lab=i0_add}
-C {lab_pin.sym} 2200 2130 0 0 {name=lCw12_m lab=VSS}
-C {capa.sym} 2400 2100 0 0 {name=Cw13 m=1 value=5f}
-C {lab_pin.sym} 2400 2070 0 0 {name=lCw13_p lab=pbd}
-C {lab_pin.sym} 2400 2130 0 0 {name=lCw13_m lab=VSS}
+T {id_add regulator} 0 1440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MRT l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=lMRT_g lab=pbd}
+C {lab_pin.sym} 20 1470 0 1 {name=lMRT_s lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=lMRT_b lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=lMRT_d lab=rt}
+T {regulator tail, 1/16 pb unit} -20 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MRA l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=lMRA_g lab=tm}
+C {lab_pin.sym} 420 1470 0 1 {name=lMRA_s lab=rt}
+C {lab_pin.sym} 420 1500 0 1 {name=lMRA_b lab=VDD}
+C {lab_pin.sym} 420 1530 0 1 {name=lMRA_d lab=ra}
+T {regulator input at the true diode drain} 380 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MRB l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1500 0 0 {name=lMRB_g lab=idm}
+C {lab_pin.sym} 820 1470 0 1 {name=lMRB_s lab=rt}
+C {lab_pin.sym} 820 1500 0 1 {name=lMRB_b lab=VDD}
+C {lab_pin.sym} 820 1530 0 1 {name=lMRB_d lab=gr}
+T {regulator input at the id_add mirror drain} 780 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MRLA l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1500 0 0 {name=lMRLA_g lab=ra}
+C {lab_pin.sym} 1220 1470 0 1 {name=lMRLA_d lab=ra}
+C {lab_pin.sym} 1220 1500 0 1 {name=lMRLA_b lab=VSS}
+C {lab_pin.sym} 1220 1530 0 1 {name=lMRLA_s lab=VSS}
+T {regulator load diode} 1180 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MRLB l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1500 0 0 {name=lMRLB_g lab=ra}
+C {lab_pin.sym} 1620 1470 0 1 {name=lMRLB_d lab=gr}
+C {lab_pin.sym} 1620 1500 0 1 {name=lMRLB_b lab=VSS}
+C {lab_pin.sym} 1620 1530 0 1 {name=lMRLB_s lab=VSS}
+T {regulator load} 1580 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MRGO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1500 0 0 {name=lMRGO_g lab=enb}
+C {lab_pin.sym} 2020 1470 0 1 {name=lMRGO_d lab=gr}
+C {lab_pin.sym} 2020 1500 0 1 {name=lMRGO_b lab=VSS}
+C {lab_pin.sym} 2020 1530 0 1 {name=lMRGO_s lab=VSS}
+T {holds the regulator output low with EN low} 1980 1550 0 0 0.2 0.2 {}
+T {complement sum: the i0 fold} 0 1640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MCC l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1700 0 0 {name=lMCC_g lab=vcn}
+C {lab_pin.sym} 20 1670 0 1 {name=lMCC_d lab=c}
+C {lab_pin.sym} 20 1700 0 1 {name=lMCC_b lab=VSS}
+C {lab_pin.sym} 20 1730 0 1 {name=lMCC_s lab=cm}
+T {complement diode cascode} -20 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MDC l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1700 0 0 {name=lMDC_g lab=c}
+C {lab_pin.sym} 420 1670 0 1 {name=lMDC_d lab=cm}
+C {lab_pin.sym} 420 1700 0 1 {name=lMDC_b lab=VSS}
+C {lab_pin.sym} 420 1730 0 1 {name=lMDC_s lab=VSS}
+T {complement sum diode, four 1u fingers} 380 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1700 0 0 {name=lMNC_g lab=c}
+C {lab_pin.sym} 820 1670 0 1 {name=lMNC_d lab=i0n}
+C {lab_pin.sym} 820 1700 0 1 {name=lMNC_b lab=VSS}
+C {lab_pin.sym} 820 1730 0 1 {name=lMNC_s lab=VSS}
+T {i0 fold: two fingers, half the complement sum} 780 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=MNCC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1700 0 0 {name=lMNCC_g lab=vcn}
+C {lab_pin.sym} 1220 1670 0 1 {name=lMNCC_d lab=p0}
+C {lab_pin.sym} 1220 1700 0 1 {name=lMNCC_b lab=VSS}
+C {lab_pin.sym} 1220 1730 0 1 {name=lMNCC_s lab=i0n}
+T {i0 fold cascode} 1180 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=MDP0 l=0.5u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1700 0 0 {name=lMDP0_g lab=p0}
+C {lab_pin.sym} 1620 1670 0 1 {name=lMDP0_s lab=VDD}
+C {lab_pin.sym} 1620 1700 0 1 {name=lMDP0_b lab=VDD}
+C {lab_pin.sym} 1620 1730 0 1 {name=lMDP0_d lab=p0m}
+T {i0 fold diode} 1580 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1700 0 0 {name=MP0C l=1u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1700 0 0 {name=lMP0C_g lab=vcp}
+C {lab_pin.sym} 2020 1670 0 1 {name=lMP0C_s lab=p0m}
+C {lab_pin.sym} 2020 1700 0 1 {name=lMP0C_b lab=VDD}
+C {lab_pin.sym} 2020 1730 0 1 {name=lMP0C_d lab=p0}
+T {i0 fold diode cascode} 1980 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=MPI0 l=0.5u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 1700 0 0 {name=lMPI0_g lab=p0}
+C {lab_pin.sym} 2420 1670 0 1 {name=lMPI0_s lab=VDD}
+C {lab_pin.sym} 2420 1700 0 1 {name=lMPI0_b lab=VDD}
+C {lab_pin.sym} 2420 1730 0 1 {name=lMPI0_d lab=i0m}
+T {i0_add mirror, 2:1 back to the complement sum} 2380 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1700 0 0 {name=MPI0C l=1u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 1700 0 0 {name=lMPI0C_g lab=vcp}
+C {lab_pin.sym} 2820 1670 0 1 {name=lMPI0C_s lab=i0m}
+C {lab_pin.sym} 2820 1700 0 1 {name=lMPI0C_b lab=VDD}
+C {lab_pin.sym} 2820 1730 0 1 {name=lMPI0C_d lab=i0_add}
+T {i0_add cascode} 2780 1750 0 0 0.2 0.2 {}
+T {cascode biases} 0 1840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MPVN l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1900 0 0 {name=lMPVN_g lab=pbd}
+C {lab_pin.sym} 20 1870 0 1 {name=lMPVN_s lab=VDD}
+C {lab_pin.sym} 20 1900 0 1 {name=lMPVN_b lab=VDD}
+C {lab_pin.sym} 20 1930 0 1 {name=lMPVN_d lab=vcn}
+T {vcn feed, 1/16 pb unit} -20 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MNVN l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1900 0 0 {name=lMNVN_g lab=vcn}
+C {lab_pin.sym} 420 1870 0 1 {name=lMNVN_d lab=vcn}
+C {lab_pin.sym} 420 1900 0 1 {name=lMNVN_b lab=VSS}
+C {lab_pin.sym} 420 1930 0 1 {name=lMNVN_s lab=VSS}
+T {vcn diode, long for about 0.2 V on the mirror drains} 380 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MNVP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1900 0 0 {name=lMNVP_g lab=d}
+C {lab_pin.sym} 820 1870 0 1 {name=lMNVP_d lab=vcp}
+C {lab_pin.sym} 820 1900 0 1 {name=lMNVP_b lab=VSS}
+C {lab_pin.sym} 820 1930 0 1 {name=lMNVP_s lab=VSS}
+T {vcp feed from the reference, about 0.2 uA} 780 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MPVP l=9u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1900 0 0 {name=lMPVP_g lab=vcp}
+C {lab_pin.sym} 1220 1870 0 1 {name=lMPVP_s lab=VDD}
+C {lab_pin.sym} 1220 1900 0 1 {name=lMPVP_b lab=VDD}
+C {lab_pin.sym} 1220 1930 0 1 {name=lMPVP_d lab=vcp}
+T {vcp diode, about 0.15 V on the mirror drains} 1180 1950 0 0 0.2 0.2 {}
+T {resistors} 0 2040 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=RL w=2u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2070 0 0 {name=lRL_p lab=ln}
+C {lab_pin.sym} 0 2130 0 0 {name=lRL_m lab=lref}
+T {reference gate link, about 0.2 kohm; the loop bench opens it} 40 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RS w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2070 0 0 {name=lRS_p lab=es}
+C {lab_pin.sym} 800 2130 0 0 {name=lRS_m lab=VSS}
+T {error diode degeneration, about 30 kohm: widens the pull-down range} 840 2100 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 2240 0 0 0.25 0.25 {}
+C {capa.sym} 0 2300 0 0 {name=Cw1 m=1 value=100f}
+C {lab_pin.sym} 0 2270 0 0 {name=lCw1_p lab=ln}
+C {lab_pin.sym} 0 2330 0 0 {name=lCw1_m lab=VSS}
+C {capa.sym} 200 2300 0 0 {name=Cw2 m=1 value=10f}
+C {lab_pin.sym} 200 2270 0 0 {name=lCw2_p lab=t}
+C {lab_pin.sym} 200 2330 0 0 {name=lCw2_m lab=VSS}
+C {capa.sym} 400 2300 0 0 {name=Cw3 m=1 value=10f}
+C {lab_pin.sym} 400 2270 0 0 {name=lCw3_p lab=c}
+C {lab_pin.sym} 400 2330 0 0 {name=lCw3_m lab=VSS}
+C {capa.sym} 600 2300 0 0 {name=Cw4 m=1 value=3f}
+C {lab_pin.sym} 600 2270 0 0 {name=lCw4_p lab=e}
+C {lab_pin.sym} 600 2330 0 0 {name=lCw4_m lab=VSS}
+C {capa.sym} 800 2300 0 0 {name=Cw5 m=1 value=5f}
+C {lab_pin.sym} 800 2270 0 0 {name=lCw5_p lab=d}
+C {lab_pin.sym} 800 2330 0 0 {name=lCw5_m lab=VSS}
+C {capa.sym} 1000 2300 0 0 {name=Cw6 m=1 value=3f}
+C {lab_pin.sym} 1000 2270 0 0 {name=lCw6_p lab=pc}
+C {lab_pin.sym} 1000 2330 0 0 {name=lCw6_m lab=VSS}
+C {capa.sym} 1200 2300 0 0 {name=Cw7 m=1 value=3f}
+C {lab_pin.sym} 1200 2270 0 0 {name=lCw7_p lab=p0}
+C {lab_pin.sym} 1200 2330 0 0 {name=lCw7_m lab=VSS}
+C {capa.sym} 1400 2300 0 0 {name=Cw8 m=1 value=3f}
+C {lab_pin.sym} 1400 2270 0 0 {name=lCw8_p lab=vcn}
+C {lab_pin.sym} 1400 2330 0 0 {name=lCw8_m lab=VSS}
+C {capa.sym} 1600 2300 0 0 {name=Cw9 m=1 value=5f}
+C {lab_pin.sym} 1600 2270 0 0 {name=lCw9_p lab=vcp}
+C {lab_pin.sym} 1600 2330 0 0 {name=lCw9_m lab=VSS}
+C {capa.sym} 1800 2300 0 0 {name=Cw10 m=1 value=5f}
+C {lab_pin.sym} 1800 2270 0 0 {name=lCw10_p lab=ic_add}
+C {lab_pin.sym} 1800 2330 0 0 {name=lCw10_m lab=VSS}
+C {capa.sym} 2000 2300 0 0 {name=Cw11 m=1 value=5f}
+C {lab_pin.sym} 2000 2270 0 0 {name=lCw11_p lab=id_add}
+C {lab_pin.sym} 2000 2330 0 0 {name=lCw11_m lab=VSS}
+C {capa.sym} 2200 2300 0 0 {name=Cw12 m=1 value=5f}
+C {lab_pin.sym} 2200 2270 0 0 {name=lCw12_p lab=i0_add}
+C {lab_pin.sym} 2200 2330 0 0 {name=lCw12_m lab=VSS}
+C {capa.sym} 2400 2300 0 0 {name=Cw13 m=1 value=5f}
+C {lab_pin.sym} 2400 2270 0 0 {name=lCw13_p lab=pbd}
+C {lab_pin.sym} 2400 2330 0 0 {name=lCw13_m lab=VSS}
+C {capa.sym} 2600 2300 0 0 {name=Cw14 m=1 value=3f}
+C {lab_pin.sym} 2600 2270 0 0 {name=lCw14_p lab=gr}
+C {lab_pin.sym} 2600 2330 0 0 {name=lCw14_m lab=VSS}
