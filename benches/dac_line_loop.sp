@@ -11,16 +11,36 @@ xbias vdd 0 vref en pb nb ilorel_bias
 cw_pb pb 0 15f
 cw_nb nb 0 15f
 
-* DAC enabled at code 64, outputs into the switches they meet in the macro
+* DAC enabled at code 64
+vt0 t0s 0 0
+rt0 t0s t0 1k
+vt1 t1s 0 0
+rt1 t1s t1 1k
+vt2 t2s 0 0
+rt2 t2s t2 1k
+vt3 t3s 0 0
+rt3 t3s t3 1k
+vt4 t4s 0 0
+rt4 t4s t4 1k
+vt5 t5s 0 0
+rt5 t5s t5 1k
 vt6 t6s 0 {vdd}
 rt6 t6s t6 1k
-xdac vdd 0 en pb nb 0 0 0 0 0 0 t6 ic_add id_add i0_add ilorel_trim_dac
-xsic vcs 0 ic_add vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-vic vcs 0 0.5
-xsid vds vdd id_add 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-vid vds 0 0.5
-xsi0 vzs 0 i0_add i0_add sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-vi0 vzs 0 0.2
+xdac vdd 0 en pb nb t0 t1 t2 t3 t4 t5 t6 ic_add id_add i0_add ilorel_trim_dac
+
+* timing capacitor cell on ic_add and id_add, discharging (dn high, up low); the ramp node is
+* held near its mid level by a 10 kohm bench source
+vup up 0 0
+vdn dn 0 {vdd}
+xtcap vdd 0 en pb nb ic_add id_add up dn vcap ilorel_tcap
+vcaps vcs 0 0.5
+rcap vcs vcap 10k
+
+* the trigger's I0 devices on i0_add: its pb source and the conducting switch of the pair,
+* into the comparison node near 0.2 V
+xi0 i0_add pb vdd vdd sg13_lv_pmos w=28u l=2u ng=7 m=1
+xsw cmp 0 i0_add i0_add sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+vcmp cmp 0 0.2
 
 * break at MREF's gate: DC through the inductor, AC through the capacitor
 lbreak xdac.ln xdac.lref 1e12
@@ -28,7 +48,7 @@ cinject inject xdac.lref 1
 vinject inject 0 dc 0 ac 1
 
 .control
-* open the gate link so that only the break network joins the line to MREF
+* open the link so that only the break network closes the loop
 * (its mismatch is switched off first, because the kit scales it with 1/sqrt(m))
 alter @n.xdac.xrl.nr1[sw_mman] = 0
 alter @n.xdac.xrl.nr1[m] = 1e-9

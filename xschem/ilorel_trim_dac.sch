@@ -262,7 +262,7 @@ C {lab_pin.sym} 820 1100 0 1 {name=lMNID_b lab=VSS}
 C {lab_pin.sym} 820 1130 0 1 {name=lMNID_s lab=VSS}
 T {id_add: six fingers, 1.5 of the true sum} 780 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MNIDC l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1100 0 0 {name=lMNIDC_g lab=gr}
+C {lab_pin.sym} 1180 1100 0 0 {name=lMNIDC_g lab=grc}
 C {lab_pin.sym} 1220 1070 0 1 {name=lMNIDC_d lab=id_add}
 C {lab_pin.sym} 1220 1100 0 1 {name=lMNIDC_b lab=VSS}
 C {lab_pin.sym} 1220 1130 0 1 {name=lMNIDC_s lab=idm}
@@ -365,25 +365,25 @@ C {lab_pin.sym} 1220 1670 0 1 {name=lMNCC_d lab=p0}
 C {lab_pin.sym} 1220 1700 0 1 {name=lMNCC_b lab=VSS}
 C {lab_pin.sym} 1220 1730 0 1 {name=lMNCC_s lab=i0n}
 T {i0 fold cascode} 1180 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=MDP0 l=0.5u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=MDP0 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1700 0 0 {name=lMDP0_g lab=p0}
 C {lab_pin.sym} 1620 1670 0 1 {name=lMDP0_s lab=VDD}
 C {lab_pin.sym} 1620 1700 0 1 {name=lMDP0_b lab=VDD}
 C {lab_pin.sym} 1620 1730 0 1 {name=lMDP0_d lab=p0m}
 T {i0 fold diode} 1580 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1700 0 0 {name=MP0C l=1u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1700 0 0 {name=MP0C l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 1700 0 0 {name=lMP0C_g lab=vcp}
 C {lab_pin.sym} 2020 1670 0 1 {name=lMP0C_s lab=p0m}
 C {lab_pin.sym} 2020 1700 0 1 {name=lMP0C_b lab=VDD}
 C {lab_pin.sym} 2020 1730 0 1 {name=lMP0C_d lab=p0}
 T {i0 fold diode cascode} 1980 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=MPI0 l=0.5u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=MPI0 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 1700 0 0 {name=lMPI0_g lab=p0}
 C {lab_pin.sym} 2420 1670 0 1 {name=lMPI0_s lab=VDD}
 C {lab_pin.sym} 2420 1700 0 1 {name=lMPI0_b lab=VDD}
 C {lab_pin.sym} 2420 1730 0 1 {name=lMPI0_d lab=i0m}
 T {i0_add mirror, 2:1 back to the complement sum} 2380 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1700 0 0 {name=MPI0C l=1u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1700 0 0 {name=MPI0C l=1u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 1700 0 0 {name=lMPI0C_g lab=vcp}
 C {lab_pin.sym} 2820 1670 0 1 {name=lMPI0C_s lab=i0m}
 C {lab_pin.sym} 2820 1700 0 1 {name=lMPI0C_b lab=VDD}
@@ -419,10 +419,14 @@ C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=RL w=2u l=1.5u model=rppd body=VSS spice
 C {lab_pin.sym} 0 2070 0 0 {name=lRL_p lab=ln}
 C {lab_pin.sym} 0 2130 0 0 {name=lRL_m lab=lref}
 T {reference gate link, about 0.2 kohm; the loop bench opens it} 40 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RS w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2070 0 0 {name=lRS_p lab=es}
-C {lab_pin.sym} 800 2130 0 0 {name=lRS_m lab=VSS}
-T {error diode degeneration, about 30 kohm: widens the pull-down range} 840 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RG w=2u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2070 0 0 {name=lRG_p lab=gr}
+C {lab_pin.sym} 800 2130 0 0 {name=lRG_m lab=grc}
+T {regulator output link, about 0.2 kohm; the regulator loop bench opens it} 840 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2100 0 0 {name=RS w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2070 0 0 {name=lRS_p lab=es}
+C {lab_pin.sym} 1600 2130 0 0 {name=lRS_m lab=VSS}
+T {error diode degeneration, about 30 kohm: widens the pull-down range} 1640 2100 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 2240 0 0 0.25 0.25 {}
 C {capa.sym} 0 2300 0 0 {name=Cw1 m=1 value=100f}
 C {lab_pin.sym} 0 2270 0 0 {name=lCw1_p lab=ln}
