@@ -1,6 +1,7 @@
 Ilorel trim DAC transfer over all codes, and output compliance
 
-* bias cell from the reference, enabled at 0.1 us; the DAC's EN follows at 1.0 us
+* bias cell from the reference, enabled at 0.1 us; the DAC's EN follows at 0.6 us, once pb and nb
+* have settled, so that code 0 is read 1.2 us after EN
 vref vrsrc 0 {vref}
 rref vrsrc vref 10k
 cref vref 0 10p
@@ -10,9 +11,9 @@ xbias vdd 0 vref ben pb nb ilorel_bias
 cw_pb pb 0 15f
 cw_nb nb 0 15f
 
-* DAC supply; enable at 1.0 us through 1 kohm with a 200 ps edge
+* DAC supply; enable at 0.6 us through 1 kohm with a 200 ps edge
 vdd vdd 0 {vdd}
-ven en0 0 pwl(0 0 1.0u 0 1.0002u {vdd})
+ven en0 0 pwl(0 0 0.6u 0 0.6002u {vdd})
 ren en0 en 1k
 
 * code counter from 1.5 us on: bit k toggles every 2^k steps of 0.4 us
@@ -93,6 +94,9 @@ let smi0 = 0
 let dmic = 0
 let dmid = 0
 let dmi0 = 0
+let kic = 0
+let kid = 0
+let ki0 = 0
 let k = 1
 while k < 128
   let sic = (icn[k] - icn[k-1])/lic
@@ -100,12 +104,15 @@ while k < 128
   let si0 = (i0n[k-1] - i0n[k])/li0
   if sic > smic
     let smic = sic
+    let kic = k
   end
   if sid > smid
     let smid = sid
+    let kid = k
   end
   if si0 > smi0
     let smi0 = si0
+    let ki0 = k
   end
   if abs(sic - 1) > dmic
     let dmic = abs(sic - 1)
@@ -121,6 +128,7 @@ end
 echo "step_lsb_max = $&smic"
 echo "step_lsb_max = $&smid"
 echo "step_lsb_max = $&smi0"
+echo "largest steps end at codes $&kic (ic_add), $&kid (id_add), $&ki0 (i0_add)"
 echo "dnl_lsb_max = $&dmic"
 echo "dnl_lsb_max = $&dmid"
 echo "dnl_lsb_max = $&dmi0"

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Trim DAC: 7-bit binary PMOS current steering on a driven gate line, folded cascode output mirrors} 0 -420 0 0 0.4 0.4 {}
-T {Unit: sg13_lv_pmos 0.3u/70u at 40 nA, gm/I about 5/V, sigma(dI/I) = 0.23 % (2.2 mV.um on Vt, 0.33 %.um on mobility); every bit is 0.3u fingers} 0 -380 0 0 0.25 0.25 {}
-T {ic_add = 20 nA x code, id_add = 60 nA x code, i0_add = 40 nA x (127 - code)} 0 -340 0 0 0.25 0.25 {}
-T {One feedback loop: the line loop (reference MREF, error diode MNE, pull-down MND); its margin is the dac_line_pm row. No latch, no boost timing.} 0 -300 0 0 0.25 0.25 {}
+T {Trim DAC: 7-bit binary PMOS current steering on a driven gate line, folded and cascoded output mirrors} 0 -420 0 0 0.4 0.4 {}
+T {Unit: sg13_lv_pmos 0.3u/70u at 40 nA, gm/I about 4.5/V, sigma(dI/I) = 0.23 % typ, 0.24 % slow (2.2 mV.um on Vt, 0.33 %.um on mobility); every bit is 0.3u fingers} 0 -380 0 0 0.25 0.25 {}
+T {ic_add = 20 nA x (code + 2), id_add = 60 nA x (code + 2), i0_add = 40 nA x (129 - code): two units stand in each sum} 0 -340 0 0 0.25 0.25 {}
+T {Two feedback loops: the line loop (MREF, MNE, MND; dac_line_loop) and the id_add regulator (MRA, MRB; dac_reg_loop). No latch, no timed boost; every node is driven with EN low.} 0 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -260 0 0 {name=p3 lab=EN}
@@ -396,12 +396,12 @@ C {lab_pin.sym} 20 1870 0 1 {name=lMPVN_s lab=VDD}
 C {lab_pin.sym} 20 1900 0 1 {name=lMPVN_b lab=VDD}
 C {lab_pin.sym} 20 1930 0 1 {name=lMPVN_d lab=vcn}
 T {vcn feed, 1/16 pb unit} -20 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MNVN l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MNVN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1900 0 0 {name=lMNVN_g lab=vcn}
 C {lab_pin.sym} 420 1870 0 1 {name=lMNVN_d lab=vcn}
 C {lab_pin.sym} 420 1900 0 1 {name=lMNVN_b lab=VSS}
 C {lab_pin.sym} 420 1930 0 1 {name=lMNVN_s lab=VSS}
-T {vcn diode, long for about 0.2 V on the mirror drains} 380 1950 0 0 0.2 0.2 {}
+T {vcn diode, about 0.5 V: keeps the sum cascodes saturated down to the standing current} 380 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MNVP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1900 0 0 {name=lMNVP_g lab=d}
 C {lab_pin.sym} 820 1870 0 1 {name=lMNVP_d lab=vcp}
