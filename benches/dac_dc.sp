@@ -133,11 +133,12 @@ echo "dnl_lsb_max = $&dmic"
 echo "dnl_lsb_max = $&dmid"
 echo "dnl_lsb_max = $&dmi0"
 
-* compliance at code 127 for ic_add and id_add (0.3 to 0.8 V at the node)
+* compliance at code 127 for ic_add and id_add (0.3 to 0.8 V at the node; ic_add's node sits
+* above its source, id_add's below)
 alterparam bl = 1
 alterparam bh = 1
-alterparam icl = 0.325
-alterparam ich = 0.825
+alterparam icl = 0.272
+alterparam ich = 0.772
 alterparam idl = 0.376
 alterparam idh = 0.876
 reset

@@ -112,6 +112,74 @@ Mismatch samples failing the operating point
 Trim DAC
 --------
 
+The DAC steers 127 PMOS units of 0.3u/70u at 40 nA (sigma(dI/I) 0.23 % at typ, 0.24 % at slow)
+between a true and a complement sum. Each sum sinks into a cascoded NMOS diode: the true sum is
+mirrored to id_add (1.5 times, regulated cascode) and folded through a PMOS mirror to ic_add (half),
+the complement sum is folded to i0_add. The unit gates sit on one line, driven by a class-AB loop:
+a short reference at the unit current density (MREF) is compared with a share of a pb unit, and
+the error current, mirrored 64 times, pulls the line down (MND) against a fixed pull-up. Far from its
+level the pull-down carries about 100 uA, so no timed boost, comparator or latch is needed. With EN
+low the line and the gated pb copy are held at VDD and every other node sits on a diode at zero
+current, so no node floats and no nodeset is needed. Two units stand in each sum, so the outputs
+are 20 nA x (code + 2), 60 nA x (code + 2) and 40 nA x (129 - code). The cell has 64 MOS devices and
+two loops, the line loop (dac_line_loop) and the id_add regulator (dac_reg_loop).
+
+Line loop blinded by the reference's drain charge
+   The first reference was 15 units of 0.5u/60u. At EN the pull-down slewed the line at about
+   3 V/us, and the gate-drain charge of the long reference (about 3 uA) hid its drain current,
+   so the loop kept pulling until the line was at 0.06 V against a level of 0.52 V (scratch deck with
+   the real bias cell, typ). The 1 uA pull-up then needed more than 2 us. The reference is now
+   three 0.3u/8u fingers at the unit current density, whose drain charge is small.
+
+Reference of 1 um fingers
+   A 1u/8u reference gave a unit-to-reference ratio of 1.09 at slow and 1.15 at fast, which would
+   move the DAC's gain with temperature. With 0.3u fingers, as in the units, the ratio stays between
+   0.972 and 0.975 over the corners and from 0 to 85 C (single-device operating points).
+
+Narrow error diode
+   A 0.15u/1.2u error diode ran 0.4 uA (18 % of the target) instead of 0.1 uA, since its narrow
+   width raised its threshold, and the DAC gain moved with it. It is now 0.5u/8u, 1/64 of MND.
+
+Reference copy off the diode's drain voltage
+   The copy MNM had its drain on the error node, 0.05 to 0.08 V below the reference diode's drain,
+   and the sg13_lv NMOS changed its current by 0.5 to 0.9 % per 10 mV there, so the output currents
+   were 28 % high at fast against 20 % at typ. The reference diode now has the current density of
+   MND, so that both nodes sit at the same level at every corner.
+
+Output conductance of the NMOS mirrors
+   The sg13_lv NMOS moves its saturated current by 0.2 to 0.9 % per 10 mV of drain voltage even at
+   10 to 20 um length (single devices at 1 and 8 uA), about ten times the PMOS figure. A plain
+   cascode on id_add let the current move 1.3 to 2.5 % from 0.3 to 0.8 V. The id_add cascode is now
+   regulated by a PMOS pair that holds the mirror drain at the true diode's drain (0.13 to 0.16 %,
+   dac_dc at each corner). The PMOS outputs keep plain cascodes.
+
+ic_add at the top of its range at slow
+   At 1.08 V and 0.8 V on ic_add two PMOS devices share 0.28 V. A 2u/1u mirror sat in triode and
+   the current moved 1.6 % over the range at slow. The mirror is now 9u/0.5u and its cascode
+   9u/1u, with the cascode bias diode at 0.3u/9u, which gives 0.19 % at slow (scratch sweep).
+
+Tails after a step to zero current
+   With nothing in a sum the diodes discharged with a falling current, and 0.35 us after a step from
+   code 127 to 0 the outputs were 0.26 % and 0.21 % of full scale from their final values (dac_settle,
+   typ, first cut). Two units now stand in each sum, which offsets every output by two LSB; the
+   offsets leave 160 nA of extra discharge current against the duty relation, which the trim and the
+   timing capacitor cell absorb.
+
+Sum diode cascodes in triode at low currents
+   With vcn at 0.55 V the wide-swing cascodes of the sum diodes went into triode below about
+   0.2 uA, and the folded outputs gained 17 % a step near their zero ends (ic_add at codes 0 to 2,
+   i0_add at codes 125 to 127; dac_dc and operating points at typ). A shorter vcn diode (0.15u/10u)
+   brought the end steps to 1.03 LSB at typ (dac_dc) and 1.01 at slow, but at 85 C they are still
+   1.18 LSB, which the operating-point probe shows at typ and fast alike.
+
+Earlier design
+~~~~~~~~~~~~~~
+
+The entries below belong to the design that this one replaced: 100 nA units on a buffered line
+with an enable boost, a boost comparator and latch, and five regulated output mirrors, 177 devices
+in all. It drew about 41 uA, needed about 3 us after EN, had no stability bench for its regulators,
+and left three nodes floating with EN low.
+
 Wrong threshold on wide single fingers
    A single finger wider than 10 um got the wrong threshold from the kit's model. Every device is
    split into fingers of 10 um or less.
