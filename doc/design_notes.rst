@@ -172,6 +172,31 @@ Sum diode cascodes in triode at low currents
    brought the end steps to 1.03 LSB at typ (dac_dc) and 1.01 at slow, but at 85 C they are still
    1.18 LSB, which the operating-point probe shows at typ and fast alike.
 
+ic_add compliance at 1.08 V and 85 C
+   At typ with 1.08 V, ic_add moved 0.34 % over 0.3 to 0.8 V at 0 C and 0.89 % at 85 C (dac_dc,
+   typ, --at vdd=1.08), against 0.16 to 0.18 % at the three corners. The vcp diode works in moderate
+   inversion and loses less gate voltage when hot than the output cascode in weak inversion, so at
+   85 C the ic_add mirror is pushed towards triode at the top of the range. Not mended yet; a vcp
+   generator at the cascode's own current density would track it.
+
+Standing-current settling when hot
+   At 85 C the outputs that carry only their two standing units settle more slowly: 1.0 % of eight
+   LSB at code 0 one microsecond after EN, and 0.27 to 0.29 % of full scale 0.35 us after a step from
+   code 127 to 0 (dac_settle, typ, --at temp=85; 1.02 % and 0.23 % at fast). At 0 C and at slow every
+   figure is within its limit. Not mended yet.
+
+Off current at fast
+   With EN low and the bias running the DAC draws 113 nA at fast and 30 to 34 nA at typ and 85 C
+   (dac_settle), against 3 nA at typ. About 60 nA of it is the off-state leakage of the 4 um line
+   pull-down with the full supply across it, the rest that of the output cascodes. Not mended yet.
+
+Output gains under mismatch
+   In 16 mismatch samples at typ (dac_op) the outputs at code 64 moved by up to 14 % of full scale
+   (ic_add), 10 % (id_add) and 13 % (i0_add). The steps do not move, since they rest on the units,
+   but each output's gain scales its share of the frequency step and moves the range ends. The
+   cause is the small weak-inversion NMOS mirrors of the sums (1 to 3 um2 at 0.5 um) and the
+   reference copy MDD and MNM. Larger mirrors need standing current to keep their speed; not done yet.
+
 Earlier design
 ~~~~~~~~~~~~~~
 
