@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 300 0 0 {name=lMREF_g lab=lref}
 C {lab_pin.sym} 20 270 0 1 {name=lMREF_s lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=lMREF_b lab=VDD}
 C {lab_pin.sym} 20 330 0 1 {name=lMREF_d lab=d}
-T {reference: 0.3u fingers at the unit current density (1.05 uA), short so that its drain charge does not blind the loop} -20 350 0 0 0.2 0.2 {}
+T {reference: three 0.3u fingers at the unit current density (about 1 uA), short so that its drain charge does not blind the loop} -20 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MDD l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=lMDD_g lab=d}
 C {lab_pin.sym} 420 270 0 1 {name=lMDD_d lab=d}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=lMPT_g lab=pbd}
 C {lab_pin.sym} 1220 270 0 1 {name=lMPT_s lab=VDD}
 C {lab_pin.sym} 1220 300 0 1 {name=lMPT_b lab=VDD}
 C {lab_pin.sym} 1220 330 0 1 {name=lMPT_d lab=e}
-T {target 2.2 uA, 0.875 pb unit; sets the unit current} 1180 350 0 0 0.2 0.2 {}
+T {target about 2.1 uA, 3.3u of a 4u pb unit: sets the unit current to 40 nA} 1180 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNE l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=lMNE_g lab=e}
 C {lab_pin.sym} 1620 270 0 1 {name=lMNE_d lab=e}
