@@ -44,14 +44,14 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 ven en_src 0 pwl(0 0 200n 0 200.2n {vdd})
 ren en_src en 1k
-xbias vdd 0 vref en pb nb ilorel_bias
+xbias vdd 0 vref en pb nb rdy ilorel_bias
 vload vdd_load 0 {vdd}
 xload vdd_load pb nb bias_loads
 
 * ramp case: supply ramps to 1.08 V in 1 us with EN tied to it
 vramp vdd_ramp 0 pwl(0 0 1u 1.08)
 rramp vdd_ramp en_ramp 1k
-xramp vdd_ramp 0 vref en_ramp pb_ramp nb_ramp ilorel_bias
+xramp vdd_ramp 0 vref en_ramp pb_ramp nb_ramp rdy_ramp ilorel_bias
 xload_ramp vdd_ramp pb_ramp nb_ramp bias_loads
 
 * injection case: enabled, pb held at VDD and nb at 0.1 V, as in the zero-current state
@@ -59,9 +59,9 @@ vsupply_hold vdd_hold 0 {vdd}
 rhold vdd_hold en_hold 1k
 vpb_hold pb_hold 0 {vdd}
 vnb_hold nb_hold 0 0.1
-xhold vdd_hold 0 vref en_hold pb_hold nb_hold ilorel_bias
+xhold vdd_hold 0 vref en_hold pb_hold nb_hold rdy_hold ilorel_bias
 
-.save i(vdd) i(vpb_hold) v(pb) v(nb) v(pb_ramp) v(nb_ramp)
+.save i(vdd) i(vpb_hold) v(pb) v(nb) v(pb_ramp) v(nb_ramp) v(rdy) v(rdy_ramp) v(vdd_ramp)
 .save @n.xbias.xmp1.nsg13_lv_pmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids]
 .save @n.xbias.xmp3.nsg13_lv_pmos[ids] @n.xbias.xmp4.nsg13_lv_pmos[ids]
 .save @n.xbias.xm3.nsg13_lv_pmos[ids] @n.xbias.xm4.nsg13_lv_pmos[ids]
@@ -112,5 +112,22 @@ if iu_end > 1e-6
 else
   echo "bias did not start: no settling time"
 end
+
+* ready: low while off, then its delay and the current share at its rise
+meas tran rdy_off max v(rdy) from=0 to=190n
+let rdy_off_mv = rdy_off*1e3
+echo "rdy_off_mv = $&rdy_off_mv"
+meas tran t_rdy when v(rdy)=0.6 rise=1
+meas tran iu_rdy find iu when v(rdy)=0.6 rise=1
+let rdy_ns = (t_rdy - 200.1n)*1e9
+let rdy_iu_pct = 100*iu_rdy/iu_end
+echo "rdy_ns = $&rdy_ns"
+echo "rdy_iu_pct = $&rdy_iu_pct"
+meas tran vdd_rdy find v(vdd_ramp) when v(rdy_ramp)=0.54 rise=1
+meas tran iu_ramp_rdy find iu_ramp when v(rdy_ramp)=0.54 rise=1
+let ramp_rdy_vdd = vdd_rdy
+let ramp_rdy_iu_pct = 100*iu_ramp_rdy/iu_ramp_end
+echo "ramp_rdy_vdd = $&ramp_rdy_vdd"
+echo "ramp_rdy_iu_pct = $&ramp_rdy_iu_pct"
 .endc
 .end

@@ -44,7 +44,7 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 ven en_src 0 {vdd}
 ren en_src en 1k
-xbias vdd 0 vref en pb nb ilorel_bias
+xbias vdd 0 vref en pb nb rdy ilorel_bias
 vload vdd_load 0 {vdd}
 xload vdd_load pb nb bias_loads
 

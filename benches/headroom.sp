@@ -9,7 +9,7 @@ rref vrsrc vref 10k
 cref vref 0 10p
 
 * bias, DAC at code 0, timing capacitor and trigger as in the macro
-xbias vdd 0 vref en pb nb ilorel_bias
+xbias vdd 0 vref en pb nb rdy ilorel_bias
 xdac vdd 0 en pb nb 0 0 0 0 0 0 0 ic_add id_add i0_add ilorel_trim_dac
 xtcap vdd 0 en pb nb ic_add id_add up dn vcap ilorel_tcap
 xschmitt vdd 0 en pb nb vtrig i0_add tup tdn ilorel_schmitt

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bias: V-to-I converter, five-transistor NMOS-input OTA driving a PMOS pass device into an rppd resistor} 0 -360 0 0 0.4 0.4 {}
-T {Iu = VREF/R with R = 60 kohm, and each unit device on pb or nb carries Iq = Iu/4} 0 -310 0 0 0.3 0.3 {}
+T {Iu = VREF/R with R = four units of rppd and rhigh in series (60 kohm), and each unit device on pb or nb carries Iq = Iu/4} 0 -310 0 0 0.3 0.3 {}
 T {While nb is below the sense trip point (0.15 to 0.27 V over corners), su is high and MS4/MS5 draw 3 to 5 uA from pb} 0 -270 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=VSS}
@@ -13,6 +13,7 @@ C {ipin.sym} 0 -160 0 0 {name=p3 lab=VREF}
 C {ipin.sym} 0 -140 0 0 {name=p4 lab=EN}
 C {opin.sym} 0 -120 0 0 {name=p5 lab=pb}
 C {opin.sym} 0 -100 0 0 {name=p6 lab=nb}
+C {opin.sym} 0 -80 0 0 {name=p7 lab=rdy}
 T {enable inverter} 0 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=EN}
@@ -138,22 +139,6 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 4020 0 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 4020 30 0 1 {name=l80 lab=vr}
 T {pass, PMOS unit, Iu/4} 4000 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=R1 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 270 0 0 {name=l81 lab=vr}
-C {lab_pin.sym} 2800 330 0 0 {name=l82 lab=r1}
-T {R unit, 15 kohm} 2840 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 300 0 0 {name=R2 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 270 0 0 {name=l83 lab=r1}
-C {lab_pin.sym} 3200 330 0 0 {name=l84 lab=r2}
-T {R unit, 15 kohm} 3240 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 300 0 0 {name=R3 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 270 0 0 {name=l85 lab=r2}
-C {lab_pin.sym} 3600 330 0 0 {name=l86 lab=r3}
-T {R unit, 15 kohm} 3640 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 300 0 0 {name=R4 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4000 270 0 0 {name=l87 lab=r3}
-C {lab_pin.sym} 4000 330 0 0 {name=l88 lab=VSS}
-T {R unit, 15 kohm} 4040 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4400 300 0 0 {name=RL w=1u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4400 270 0 0 {name=l89 lab=vr}
 C {lab_pin.sym} 4400 330 0 0 {name=l90 lab=fb}
@@ -194,3 +179,121 @@ C {lab_pin.sym} 3300 830 0 0 {name=l110 lab=VSS}
 C {capa.sym} 3400 800 0 0 {name=Cw7 m=1 value=2f}
 C {lab_pin.sym} 3400 770 0 0 {name=l111 lab=su}
 C {lab_pin.sym} 3400 830 0 0 {name=l112 lab=VSS}
+T {R: four units, each rppd 1u x 53.9u (13.9 kohm) in series with rhigh 3u x 2.12u (1.04 kohm)} 2800 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=R1 w=1u l=53.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 270 0 0 {name=l201 lab=vr}
+C {lab_pin.sym} 2800 330 0 0 {name=l202 lab=h1}
+T {R unit, rppd part, +188 ppm/K} 2840 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 500 0 0 {name=RH1 w=3u l=2.12u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 470 0 0 {name=l203 lab=h1}
+C {lab_pin.sym} 2800 530 0 0 {name=l204 lab=r1}
+T {R unit, rhigh part, -2170 ppm/K cancels rppd} 2840 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 300 0 0 {name=R2 w=1u l=53.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 270 0 0 {name=l205 lab=r1}
+C {lab_pin.sym} 3200 330 0 0 {name=l206 lab=h2}
+T {R unit, rppd part, +188 ppm/K} 3240 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3200 500 0 0 {name=RH2 w=3u l=2.12u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 470 0 0 {name=l207 lab=h2}
+C {lab_pin.sym} 3200 530 0 0 {name=l208 lab=r2}
+T {R unit, rhigh part, -2170 ppm/K cancels rppd} 3240 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 300 0 0 {name=R3 w=1u l=53.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l209 lab=r2}
+C {lab_pin.sym} 3600 330 0 0 {name=l210 lab=h3}
+T {R unit, rppd part, +188 ppm/K} 3640 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3600 500 0 0 {name=RH3 w=3u l=2.12u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 470 0 0 {name=l211 lab=h3}
+C {lab_pin.sym} 3600 530 0 0 {name=l212 lab=r3}
+T {R unit, rhigh part, -2170 ppm/K cancels rppd} 3640 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 300 0 0 {name=R4 w=1u l=53.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 270 0 0 {name=l213 lab=r3}
+C {lab_pin.sym} 4000 330 0 0 {name=l214 lab=h4}
+T {R unit, rppd part, +188 ppm/K} 4040 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4000 500 0 0 {name=RH4 w=3u l=2.12u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 470 0 0 {name=l215 lab=h4}
+C {lab_pin.sym} 4000 530 0 0 {name=l216 lab=VSS}
+T {R unit, rhigh part, -2170 ppm/K cancels rppd} 4040 560 0 0 0.2 0.2 {}
+T {tail clamp} 2600 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1100 0 0 {name=MT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1100 0 0 {name=l217 lab=enb}
+C {lab_pin.sym} 2620 1070 0 1 {name=l218 lab=tl}
+C {lab_pin.sym} 2620 1100 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 2620 1130 0 1 {name=l220 lab=VSS}
+T {holds tl at VSS with EN low, minimum size} 2600 1160 0 0 0.2 0.2 {}
+T {ready comparator: vr against VREF with a built-in offset} 5400 -40 0 0 0.3 0.3 {}
+T {two vr units against one VREF unit in weak inversion trip at vr = VREF - n UT ln 2 (20 to 28 mV), so rdy rises once Iu is within about 4 % of VREF/R} 5400 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 100 0 0 {name=MC3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5380 100 0 0 {name=l221 lab=cd}
+C {lab_pin.sym} 5420 70 0 1 {name=l222 lab=VDD}
+C {lab_pin.sym} 5420 100 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 5420 130 0 1 {name=l224 lab=cd}
+T {mirror diode, long for matching} 5400 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 100 0 0 {name=MC4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5780 100 0 0 {name=l225 lab=cd}
+C {lab_pin.sym} 5820 70 0 1 {name=l226 lab=VDD}
+C {lab_pin.sym} 5820 100 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 5820 130 0 1 {name=l228 lab=co}
+T {mirror output, matches MC3} 5800 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 400 0 0 {name=MC1A l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5380 400 0 0 {name=l229 lab=vr}
+C {lab_pin.sym} 5420 370 0 1 {name=l230 lab=cd}
+C {lab_pin.sym} 5420 400 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 5420 430 0 1 {name=l232 lab=ct}
+T {vr unit, weak inversion at 0.3 uA} 5400 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MC1B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 400 0 0 {name=l233 lab=vr}
+C {lab_pin.sym} 5620 370 0 1 {name=l234 lab=cd}
+C {lab_pin.sym} 5620 400 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 5620 430 0 1 {name=l236 lab=ct}
+T {second vr unit sets the offset} 5600 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 400 0 0 {name=MC2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5780 400 0 0 {name=l237 lab=VREF}
+C {lab_pin.sym} 5820 370 0 1 {name=l238 lab=co}
+C {lab_pin.sym} 5820 400 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 5820 430 0 1 {name=l240 lab=ct}
+T {VREF unit, matches MC1A} 5800 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 700 0 0 {name=MC5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 700 0 0 {name=l241 lab=nb}
+C {lab_pin.sym} 5620 670 0 1 {name=l242 lab=ct}
+C {lab_pin.sym} 5620 700 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 5620 730 0 1 {name=l244 lab=VSS}
+T {tail, Iq/4 from nb, off with nb clamped} 5600 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 700 0 0 {name=MC6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 700 0 0 {name=l245 lab=enb}
+C {lab_pin.sym} 6020 670 0 1 {name=l246 lab=co}
+C {lab_pin.sym} 6020 700 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 6020 730 0 1 {name=l248 lab=VSS}
+T {holds co low with EN low, so rdy is low} 6000 760 0 0 0.2 0.2 {}
+T {rdy buffer} 6200 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 100 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6180 100 0 0 {name=l249 lab=co}
+C {lab_pin.sym} 6220 70 0 1 {name=l250 lab=VDD}
+C {lab_pin.sym} 6220 100 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 6220 130 0 1 {name=l252 lab=rdb}
+T {minimum inverter} 6200 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 400 0 0 {name=MR2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6180 400 0 0 {name=l253 lab=co}
+C {lab_pin.sym} 6220 370 0 1 {name=l254 lab=rdb}
+C {lab_pin.sym} 6220 400 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 6220 430 0 1 {name=l256 lab=VSS}
+T {long, so a low co near 0.25 V draws little} 6200 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 100 0 0 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6580 100 0 0 {name=l257 lab=rdb}
+C {lab_pin.sym} 6620 70 0 1 {name=l258 lab=VDD}
+C {lab_pin.sym} 6620 100 0 1 {name=l259 lab=VDD}
+C {lab_pin.sym} 6620 130 0 1 {name=l260 lab=rdy}
+T {drives the run latch input} 6600 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6580 400 0 0 {name=l261 lab=rdb}
+C {lab_pin.sym} 6620 370 0 1 {name=l262 lab=rdy}
+C {lab_pin.sym} 6620 400 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 6620 430 0 1 {name=l264 lab=VSS}
+T {drives the run latch input} 6600 460 0 0 0.2 0.2 {}
+C {capa.sym} 3500 800 0 0 {name=Cw8 m=1 value=2f}
+C {lab_pin.sym} 3500 770 0 0 {name=l265 lab=co}
+C {lab_pin.sym} 3500 830 0 0 {name=l266 lab=VSS}
+C {capa.sym} 3600 800 0 0 {name=Cw9 m=1 value=2f}
+C {lab_pin.sym} 3600 770 0 0 {name=l267 lab=cd}
+C {lab_pin.sym} 3600 830 0 0 {name=l268 lab=VSS}
+C {capa.sym} 3700 800 0 0 {name=Cw10 m=1 value=2f}
+C {lab_pin.sym} 3700 770 0 0 {name=l269 lab=rdy}
+C {lab_pin.sym} 3700 830 0 0 {name=l270 lab=VSS}
