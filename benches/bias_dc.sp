@@ -54,6 +54,12 @@ rramp vdd_ramp en_ramp 1k
 xramp vdd_ramp 0 vref en_ramp pb_ramp nb_ramp rdy_ramp ilorel_bias
 xload_ramp vdd_ramp pb_ramp nb_ramp bias_loads
 
+* sag case: enabled, then the supply falls slowly to 0.6 V with EN tied to it
+vsag vdd_sag 0 pwl(0 {vdd} 1.5u {vdd} 2.4u 0.6)
+rsag vdd_sag en_sag 1k
+xsag vdd_sag 0 vref en_sag pb_sag nb_sag rdy_sag ilorel_bias
+xload_sag vdd_sag pb_sag nb_sag bias_loads
+
 * injection case: enabled, pb held at VDD and nb at 0.1 V, as in the zero-current state
 vsupply_hold vdd_hold 0 {vdd}
 rhold vdd_hold en_hold 1k
@@ -68,6 +74,9 @@ xhold vdd_hold 0 vref en_hold pb_hold nb_hold rdy_hold ilorel_bias
 .save @n.xbias.xm6.nsg13_lv_pmos[ids]
 .save @n.xramp.xmp1.nsg13_lv_pmos[ids] @n.xramp.xmp2.nsg13_lv_pmos[ids]
 .save @n.xramp.xmp3.nsg13_lv_pmos[ids] @n.xramp.xmp4.nsg13_lv_pmos[ids]
+.save @n.xsag.xmp1.nsg13_lv_pmos[ids] @n.xsag.xmp2.nsg13_lv_pmos[ids]
+.save @n.xsag.xmp3.nsg13_lv_pmos[ids] @n.xsag.xmp4.nsg13_lv_pmos[ids]
+.save v(rdy_sag) v(vdd_sag)
 
 .control
 tran 1n 2.5u
@@ -129,5 +138,15 @@ let ramp_rdy_vdd = vdd_rdy
 let ramp_rdy_iu_pct = 100*iu_ramp_rdy/iu_ramp_end
 echo "ramp_rdy_vdd = $&ramp_rdy_vdd"
 echo "ramp_rdy_iu_pct = $&ramp_rdy_iu_pct"
+
+* ready on a falling supply: the current share and the supply where rdy falls
+let iu_sag = @n.xsag.xmp1.nsg13_lv_pmos[ids] + @n.xsag.xmp2.nsg13_lv_pmos[ids] + @n.xsag.xmp3.nsg13_lv_pmos[ids] + @n.xsag.xmp4.nsg13_lv_pmos[ids]
+meas tran iu_sag_start find iu_sag at=1.4u
+meas tran iu_sag_rdy find iu_sag when v(rdy_sag)=0.4 fall=1
+meas tran vdd_sag_rdy find v(vdd_sag) when v(rdy_sag)=0.4 fall=1
+let sag_rdy_iu_pct = 100*iu_sag_rdy/iu_sag_start
+let sag_rdy_vdd = vdd_sag_rdy
+echo "sag_rdy_iu_pct = $&sag_rdy_iu_pct"
+echo "sag_rdy_vdd = $&sag_rdy_vdd"
 .endc
 .end

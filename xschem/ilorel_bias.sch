@@ -220,16 +220,16 @@ C {lab_pin.sym} 2620 1100 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 2620 1130 0 1 {name=l220 lab=VSS}
 T {holds tl at VSS with EN low, minimum size} 2600 1160 0 0 0.2 0.2 {}
 T {ready comparator: vr against VREF with a built-in offset} 5400 -40 0 0 0.3 0.3 {}
-T {two vr units against one VREF unit in weak inversion trip at vr = VREF - n UT ln 2 (20 to 28 mV), so rdy rises once Iu is within about 4 % of VREF/R} 5400 -10 0 0 0.2 0.2 {}
+T {three vr units against one VREF unit, in weak inversion, trip at vr = VREF - n UT ln 3 (about 37 mV), so rdy falls once Iu drops below about 94 % of VREF/R; while rdy is low a second VREF unit moves the trip to n UT ln 1.5 (about 14 mV), so rdy rises only once Iu is within about 2.3 %} 5400 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 100 0 0 {name=MC3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5380 100 0 0 {name=l221 lab=cd}
-C {lab_pin.sym} 5420 70 0 1 {name=l222 lab=VDD}
+C {lab_pin.sym} 5420 70 0 1 {name=l222 lab=vh}
 C {lab_pin.sym} 5420 100 0 1 {name=l223 lab=VDD}
 C {lab_pin.sym} 5420 130 0 1 {name=l224 lab=cd}
 T {mirror diode, long for matching} 5400 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5800 100 0 0 {name=MC4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5780 100 0 0 {name=l225 lab=cd}
-C {lab_pin.sym} 5820 70 0 1 {name=l226 lab=VDD}
+C {lab_pin.sym} 5820 70 0 1 {name=l226 lab=vh}
 C {lab_pin.sym} 5820 100 0 1 {name=l227 lab=VDD}
 C {lab_pin.sym} 5820 130 0 1 {name=l228 lab=co}
 T {mirror output, matches MC3} 5800 160 0 0 0.2 0.2 {}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 5580 400 0 0 {name=l233 lab=vr}
 C {lab_pin.sym} 5620 370 0 1 {name=l234 lab=cd}
 C {lab_pin.sym} 5620 400 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 5620 430 0 1 {name=l236 lab=ct}
-T {second vr unit sets the offset} 5600 460 0 0 0.2 0.2 {}
+T {second vr unit, part of the offset} 5600 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 400 0 0 {name=MC2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 400 0 0 {name=l237 lab=VREF}
 C {lab_pin.sym} 5820 370 0 1 {name=l238 lab=co}
@@ -276,13 +276,13 @@ C {lab_pin.sym} 6220 370 0 1 {name=l254 lab=rdb}
 C {lab_pin.sym} 6220 400 0 1 {name=l255 lab=VSS}
 C {lab_pin.sym} 6220 430 0 1 {name=l256 lab=VSS}
 T {long, so a low co near 0.25 V draws little} 6200 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6600 100 0 0 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 100 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6580 100 0 0 {name=l257 lab=rdb}
 C {lab_pin.sym} 6620 70 0 1 {name=l258 lab=VDD}
 C {lab_pin.sym} 6620 100 0 1 {name=l259 lab=VDD}
 C {lab_pin.sym} 6620 130 0 1 {name=l260 lab=rdy}
 T {drives the run latch input} 6600 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6580 400 0 0 {name=l261 lab=rdb}
 C {lab_pin.sym} 6620 370 0 1 {name=l262 lab=rdy}
 C {lab_pin.sym} 6620 400 0 1 {name=l263 lab=VSS}
@@ -297,3 +297,27 @@ C {lab_pin.sym} 3600 830 0 0 {name=l268 lab=VSS}
 C {capa.sym} 3700 800 0 0 {name=Cw10 m=1 value=2f}
 C {lab_pin.sym} 3700 770 0 0 {name=l269 lab=rdy}
 C {lab_pin.sym} 3700 830 0 0 {name=l270 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1000 0 0 {name=MC1C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 1000 0 0 {name=l301 lab=vr}
+C {lab_pin.sym} 5620 970 0 1 {name=l302 lab=cd}
+C {lab_pin.sym} 5620 1000 0 1 {name=l303 lab=VSS}
+C {lab_pin.sym} 5620 1030 0 1 {name=l304 lab=ct}
+T {third vr unit, part of the offset} 5600 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1000 0 0 {name=MC2B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 1000 0 0 {name=l305 lab=VREF}
+C {lab_pin.sym} 6020 970 0 1 {name=l306 lab=co}
+C {lab_pin.sym} 6020 1000 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 6020 1030 0 1 {name=l308 lab=cs}
+T {second VREF unit, in while rdy is low} 6000 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1250 0 0 {name=MC8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 1250 0 0 {name=l309 lab=rdb}
+C {lab_pin.sym} 6020 1220 0 1 {name=l310 lab=cs}
+C {lab_pin.sym} 6020 1250 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 6020 1280 0 1 {name=l312 lab=ct}
+T {hysteresis switch, on while rdy is low} 6000 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -200 0 0 {name=MCH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 -200 0 0 {name=l321 lab=enb}
+C {lab_pin.sym} 5620 -230 0 1 {name=l322 lab=VDD}
+C {lab_pin.sym} 5620 -200 0 1 {name=l323 lab=VDD}
+C {lab_pin.sym} 5620 -170 0 1 {name=l324 lab=vh}
+T {header, off with EN low: the vr units leak 22 nA each at fast and 85 C} 5600 -140 0 0 0.2 0.2 {}
