@@ -109,6 +109,30 @@ Mismatch samples failing the operating point
    resistor mismatch with 1/sqrt(m), so 5 of 16 samples blew up. Fixed by switching off that
    resistor's mismatch before opening it.
 
+Resistor units of rppd and rhigh
+   Each unit of R is now rppd 1u x 53.9u in series with rhigh 3u x 2.12u, the unit that Rin
+   matches. Before the change, rhigh was checked in plain ngspice with 10 uA forced at typical:
+   the unit read 14.959 kohm at 27 C (13.918 kohm rppd and 1.041 kohm rhigh), +0.06 % at 0 C and
+   +0.13 % at 85 C; rhigh moved -2178 ppm/K and rppd +187 ppm/K, so the coefficient is present.
+   In .noise both make noise: rhigh 4.22 nV/rtHz at 100 kHz against 4.15 nV/rtHz of thermal noise
+   (4.16 at 1 MHz), rppd 15.21 against 15.19. Iu fell from 10.053 to 10.027 uA (bias_dc, typ), and
+   the bias loop's margin from 69.2 to 66.1 degrees at typ (bias_loop).
+
+Ready output loaded the off state at the fast corner
+   The first ready comparator had its PMOS mirror tied to VDD. With EN low its three vr units
+   (2u/1u, gates at 0 V) leaked about 22 nA each at ff and 85 C from the mirror node, and the bias
+   drew 149 nA off against 5 nA before (bias_dc, fast). A 0.5u/0.5u PMOS header, off with EN low,
+   brought it to 15 nA; a smaller ready buffer gave 13.6 nA. The rest is the leakage of the two
+   buffer inverters and the tail clamp.
+
+Ready that chattered at the edge of regulation
+   Two vr units against one VREF unit trip 23 mV below VREF at typical. On a supply sag to 0.7 V
+   the bias sat within a few mV of that trip, so the trigger could be started and stopped many
+   times. A second VREF unit, switched in while rdy is low, gives hysteresis: rdy rises once Iu
+   is within about 2.3 % of VREF/R and falls below about 94 % (bias_dc: rise 348 ns after EN at
+   102.7 % during the start-up overshoot, fall at 95.9 % and 0.754 V at typ; 93.7 % and 0.740 V at
+   slow; 91.9 % and 0.699 V at fast, where the comparator loses headroom near 0.7 V).
+
 Trim DAC
 --------
 
@@ -195,6 +219,55 @@ Boost sink too strong
    (i0_add first step 1.019 LSB). Keeping the old 0.5u/1u sink in series with a 20u/1u mirror
    restored the old stop at every corner, but that deck stopped with 'timestep too small' at node
    vref in the osc bench at fast, so it was not kept.
+
+Enable and output
+-----------------
+
+Run latch that could lock the macro off
+   The first plan clocked both latches alike, open only while trip and CLK are low, and took the
+   run latch's input from enl. If EN fell just before trip rose, the enable latch could catch the
+   fall and the run latch miss it: the bias was then off while the trigger stayed in its charge
+   phase, trip stayed high, and neither latch opened again, even with EN back high. This was found
+   on paper, before simulation. The run latch is now open whenever enl is low, so run follows enl
+   down and the trigger returns to rest.
+
+Gate changed after trip had reached the NAND
+   With the NAND fed by trip itself, an EN edge that the enable latch caught as trip rose would
+   have changed enl after the NAND had started to switch, and CLK would have carried a pulse of a
+   few hundred ps. Trip now reaches the NAND through four inverters (two of them 0.5 um long),
+   about 0.5 ns, by which time the enable latch has closed and settled. The clean clock bench
+   (typ) then gave no phase shorter than 21.98 ns with EN falling 2.8 to 53.0 ns after a rising
+   CLK edge; the shortest phases come from the DAC's boost after each restart, not from EN.
+
+CLK partway on a supply ramp below 0.45 V
+   On a 1 us ramp with EN tied high, CLK rose to 135 mV at VDD = 0.39 V (clean_clock, typ). Below
+   about 0.4 V no gate of the kit drives its output against the junction capacitance that couples
+   each node to VDD, so every node of the output chain follows the ramp at 20 to 50 % of VDD. Above
+   0.42 V the latches and the chain settle and CLK is within 0.1 mV of VSS. This is not mended:
+   the clean clock rows are judged from VDD = 0.5 V, and the bench prints the level below it
+   (floor_level_mv) apart.
+
+Clock kept running through a sag to 0.7 V
+   The first sag went from 1.2 to 0.7 V, and the bench took CLK as off below 0.8 V. At typical the
+   bias still holds Iu within about 6 % down to 0.73 V, so the macro ran on and CLK was a valid
+   high at 0.8 V (799.6 mV, clean_clock, typ). The sag now reaches 0.6 V, where the bias cannot hold
+   VREF across R, and CLK is judged below 0.65 V, 50 ns after the rail passes that level.
+
+Off windows that were never measured
+   In the first clean clock bench, EN stayed low for 60 ns and the off level was read from 100 ns
+   after each fall, so no window was read. EN now stays low for 150 ns and the level is read from
+   50 ns after each fall, once the phase in progress has finished.
+
+Enable events that all fell at the same phase
+   Events spaced evenly, each 8.5 ns later than the one before, all fell 49.2 ns after a rising
+   CLK edge (clean_clock, typ), since the restart after each event takes the same time. The gap
+   from each restart to the next event now grows by 8.5 ns an event, and the eight events fall 2.8
+   to 53.0 ns after a rising edge, over one 51.8 ns period at typ.
+
+Slower simulation
+   The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
+   took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
+   scratch copy of the bench.
 
 Whole circuit
 -------------
