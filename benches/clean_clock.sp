@@ -5,10 +5,10 @@
 .include benches/code_dc.spice
 .param code=64
 
-* event times: eight enable-low events about 0.8 us apart, each falling 8.5 ns later
+* event times: eight enable-low events about 1 us apart, each falling 8.5 ns later
 * after the restart than the one before, so that they spread over a period; then two
 * enable-low pulses of 20 ns, then a sag to 0.6 V, below where the bias holds VREF across R
-.param tev=2u step=0.8u slip=8.5n low=150n short=20n
+.param tev=2u step=1u slip=8.5n low=150n short=20n
 .param tsag={tev+10*step+36*slip}
 .param vsag=0.6
 
@@ -33,7 +33,7 @@ ren ensrc en 1k
 .control
 option reltol=1e-3
 save v(clk) v(vdd) v(en) v(xosc.enl) v(xosc.run)
-tran 0.1n 11.5u
+tran 0.1n 13.2u
 
 * CLK against half the rail, and against a tenth and nine tenths of it
 let mid = v(clk) - 0.5*v(vdd)

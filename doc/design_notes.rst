@@ -264,6 +264,18 @@ Enable events that all fell at the same phase
    from each restart to the next event now grows by 8.5 ns an event, and the eight events fall 2.8
    to 53.0 ns after a rising edge, over one 51.8 ns period at typ.
 
+Phase that could not finish on a sag at the slow corner
+   On a sag from 1.08 to 0.6 V at slow, the trigger began a charge phase near 0.7 V, the bias then
+   dropped out, and the phase could not finish while the rail stayed low, so CLK stayed a valid
+   high at the sagging rail: 661 mV with VDD below 0.65 V (clean_clock, slow). The enable latch is
+   closed during a high phase by design, so rdy falling cannot end it. Not mended. A fix would end
+   such a phase once rdy has been low for more than a quarter period (an RC delay from rdy), which
+   keeps every phase above 12.5 ns.
+
+CLK partway just above 0.5 V at the slow corner
+   At slow the output chain settles later on the ramp than at typical: CLK reached 157 mV at
+   VDD = 0.54 V (clean_clock, slow), inside the window that the bench judges. Not mended.
+
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
    took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
