@@ -130,8 +130,9 @@ Ready that chattered at the edge of regulation
    the bias sat within a few mV of that trip, so the trigger could be started and stopped many
    times. A second VREF unit, switched in while rdy is low, gives hysteresis: rdy rises once Iu
    is within about 2.3 % of VREF/R and falls below about 94 % (bias_dc: rise 348 ns after EN at
-   102.7 % during the start-up overshoot, fall at 95.9 % and 0.754 V at typ; 93.7 % and 0.740 V at
-   slow; 91.9 % and 0.699 V at fast, where the comparator loses headroom near 0.7 V).
+   102.7 % during the start-up overshoot, and a fall at 95.9 % and 0.754 V on a slow supply fall at
+   typ; 461 ns, 94.9 % and 0.753 V at slow; 330 ns, 92.0 % and 0.701 V at fast, where the comparator
+   loses headroom near 0.7 V).
 
 Trim DAC
 --------
