@@ -236,9 +236,11 @@ Gate changed after trip had reached the NAND
    With the NAND fed by trip itself, an EN edge that the enable latch caught as trip rose would
    have changed enl after the NAND had started to switch, and CLK would have carried a pulse of a
    few hundred ps. Trip now reaches the NAND through four inverters (two of them 0.5 um long),
-   about 0.5 ns, by which time the enable latch has closed and settled. The clean clock bench
-   (typ) then gave no phase shorter than 21.98 ns with EN falling 2.8 to 53.0 ns after a rising
-   CLK edge; the shortest phases come from the DAC's boost after each restart, not from EN.
+   so that the enable latch closes and settles first; CLK follows trip by 0.56 ns at typ, read in
+   a scratch copy of the osc bench. EN edges within a fraction of a nanosecond of the trip edge
+   have not been simulated. The clean clock bench (typ) gave no phase shorter than 21.98 ns with
+   EN falling 2.8 to 53.0 ns after a rising CLK edge; the shortest phases come from the DAC's
+   boost after each restart, not from EN.
 
 CLK partway on a supply ramp below 0.45 V
    On a 1 us ramp with EN tied high, CLK rose to 135 mV at VDD = 0.39 V (clean_clock, typ). Below
