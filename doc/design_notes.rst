@@ -279,6 +279,12 @@ CLK partway just above 0.5 V at the slow corner
    At slow the output chain settles later on the ramp than at typical: CLK reached 157 mV at
    VDD = 0.54 V (clean_clock, slow), inside the window that the bench judges. Not mended.
 
+Trim point found no operating point with EN high
+   With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
+   found no operating point at code 64 with EN high (gmin and source stepping failed, first at
+   the internal node of the top rhigh unit of R), and fell back to starting from code 0. Not
+   mended; the bench was stopped before it finished.
+
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
    took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
