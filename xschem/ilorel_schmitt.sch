@@ -16,10 +16,14 @@ C {ipin.sym} 0 -80 0 0 {name=p7 lab=i0_add}
 C {opin.sym} 0 -60 0 0 {name=p8 lab=up}
 C {opin.sym} 0 -40 0 0 {name=p9 lab=dn}
 T {input resistor} 100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1 w=1u l=57.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {Rin: one bias R unit, 15 kohm, so frequency rests on R ratios} 130 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=R1 w=1u l=53.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Rin, rppd part: 13.92 kohm of one bias R unit} 130 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=vcap}
-C {lab_pin.sym} 100 130 0 0 {name=l2 lab=x}
+C {lab_pin.sym} 100 130 0 0 {name=l2 lab=xr}
+C {sg13g2_pr/rhigh.sym} 100 170 0 0 {name=R3 w=3u l=2.12u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {Rin, rhigh part: 1.08 kohm (7.2 %), cancels the rppd coefficient} 130 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 140 0 0 {name=l127 lab=xr}
+C {lab_pin.sym} 100 200 0 0 {name=l128 lab=x}
 T {cascode gate bias} 100 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M26 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one unit: a copy of the vb branch, so the comparison node swing never reaches vb} 140 300 0 0 0.2 0.2 {}
