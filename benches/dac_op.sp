@@ -7,7 +7,7 @@ rref vrsrc vref 10k
 cref vref 0 10p
 vbe bensrc 0 {vdd}
 rbe bensrc ben 1k
-xbias vdd 0 vref ben pb nb ilorel_bias
+xbias vdd 0 vref ben pb nb rdy ilorel_bias
 cw_pb pb 0 15f
 cw_nb nb 0 15f
 

@@ -8,7 +8,7 @@ ven en 0 {vdd}
 vref vrsrc 0 {vref}
 rref vrsrc vref 10k
 cref vref 0 10p
-xbias vdd 0 vref en pb nb ilorel_bias
+xbias vdd 0 vref en pb nb rdy ilorel_bias
 xdac vdd 0 en pb nb 0 0 0 0 0 0 vdd ic_add id_add i0_add ilorel_trim_dac
 .param vin=0.52
 vcap vcs 0 dc {vin} ac 1

@@ -6,7 +6,7 @@ ven en 0 {vdd}
 vref vrsrc 0 {vref}
 rref vrsrc vref 10k
 cref vref 0 10p
-xbias vdd 0 vref en pb nb ilorel_bias
+xbias vdd 0 vref en pb nb rdy ilorel_bias
 xdac vdd 0 en pb nb 0 0 0 0 0 0 vdd ic_add id_add i0_add ilorel_trim_dac
 vramp vr 0 pwl(0 0.15 1u 0.15 5u 0.85 9u 0.15 10u 0.15 10.045u 0.85 10.1u 0.15 10.2u 0.15)
 vmeas vr vcap 0
