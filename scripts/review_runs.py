@@ -31,33 +31,41 @@ class Run:
         return f"{self.case.lower()}_{self.bench}_{point}"
 
 
-TRIGGER = ("td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
-BIAS = ("iu_ua", "startup_ua", "off_na", "settle_ns")
+TRIGGER = ("sum_td_ns", "dsum_td_max_ns", "td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
+INPUT = ("rin_avg_pct", "sat_margin_mv", "pm_deg")
+BIAS = ("iu_ua", "startup_ua", "off_na", "settle_ns", "rdy_ns")
+DAC = ("en_err_max_pct", "step_err_max_pct", "off_na")
 HEADROOM = ("ic_drop_pct", "margin_mv")
+CLOCK = ("min_phase_ns", "off_level_mv", "partial_pulses")
+CROSSING_CORNERS = "slow_cold_high,fast_hot_low,ss_bcs,ff_wcs"
 
 RUNS = [
     Run("R1", "dac_dc", "typ,slow,fast", "", ("step_lsb_max", "dnl_lsb_max", "compliance_pct"),
-        "DAC output over all 128 codes: largest step and DNL in LSB (Ic, Id, I0 outputs)"),
-    Run("R2", "input_loop", "typ,slow,fast", "temp=0,27,85", ("rin_pct", "pm_deg"),
-        "trigger input resistance over 0 to 40 uA as a share of Rin, and input loop margin"),
-    Run("R4", "schmitt", "typ,slow,fast", "temp=0,85", TRIGGER,
-        "trigger delay of each edge and thresholds at 0 and 85 C"),
-    Run("R4", "schmitt", "typ,slow,fast", "vdd=1.08,1.32", TRIGGER,
-        "trigger delay of each edge and thresholds at 1.08 and 1.32 V"),
+        "DAC output over all 128 codes: largest step and DNL in LSB, and compliance (Ic, Id, I0 outputs)"),
+    Run("T1", "input_loop", "typ,slow,fast", "temp=0,27,85", INPUT,
+        "trigger input resistance averaged over the threshold swing as a share of Rin, the least "
+        "saturation margin of the input loop, and its phase margin"),
+    Run("T2", "schmitt", "typ,slow,fast", "", TRIGGER,
+        "trigger delay sum from vcap at the oscillator's slope, its largest change over 1.08 to 1.32 V "
+        "and 0 to 85 C, each edge and the thresholds"),
     Run("R5", "bias_dc", "typ,slow,fast", "", BIAS,
-        "bias current, start-up injection, off current and settling after EN"),
-    Run("R6", "dac_settle", "typ,slow,fast", "", ("settle_ns",),
-        "DAC output settling to 1 % after EN at codes 64 and 8"),
+        "bias current, start-up injection, off current, settling and ready time after EN"),
+    Run("R6", "dac_settle", "typ,slow,fast", "", DAC,
+        "DAC output error 1 us after EN and 0.35 us after a code step, and its current with EN low"),
     Run("R6", "dac_line_loop", "typ,slow,fast", "", ("ugf_khz", "pm_deg"),
         "DAC gate line loop crossover and phase margin"),
+    Run("R6", "dac_reg_loop", "typ,slow,fast", "", ("ugf_khz", "pm_deg"),
+        "DAC id_add regulator crossover and phase margin"),
     Run("R8", "headroom", "slow,typ,fast", "", HEADROOM,
         "charge source at code 0: Ic drop from 0.35 to 0.75 V and margin to a 5 % drop"),
-    Run("X1", "bias_dc", "fast", "vdd=1.08", BIAS,
-        "bias at the fast and hot crossing with a low supply"),
-    Run("X2", "dac_settle", "fast", "vdd=1.08", ("settle_ns",),
-        "DAC settling at the fast and hot crossing with a low supply"),
-    Run("X3", "headroom", "fast", "vdd=1.08", HEADROOM,
-        "charge source headroom at the fast and hot crossing with a low supply"),
+    Run("T5", "clean_clock", "typ,slow,fast", "", CLOCK,
+        "shortest CLK phase with EN toggled while running, a supply ramp and a sag, and CLK while off"),
+    Run("X1", "bias_dc", CROSSING_CORNERS, "", BIAS, "bias at the crossings", CROSSINGS),
+    Run("X2", "dac_settle", CROSSING_CORNERS, "", DAC, "DAC settling at the crossings", CROSSINGS),
+    Run("X3", "input_loop", CROSSING_CORNERS, "", INPUT, "trigger input loop at the crossings", CROSSINGS),
+    Run("X4", "schmitt", CROSSING_CORNERS, "", TRIGGER, "trigger delay and thresholds at the crossings", CROSSINGS),
+    Run("X5", "headroom", CROSSING_CORNERS, "", HEADROOM, "charge source headroom at the crossings", CROSSINGS),
+    Run("X6", "clean_clock", CROSSING_CORNERS, "", CLOCK, "clean clock at the crossings", CROSSINGS),
 ]
 
 
