@@ -32,7 +32,7 @@ class Run:
 
 
 TRIGGER = ("sum_td_ns", "dsum_td_max_ns", "td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
-INPUT = ("rin_avg_pct", "sat_margin_mv", "pm_deg")
+INPUT = ("rin_pct", "pm_deg")
 BIAS = ("iu_ua", "startup_ua", "off_na", "settle_ns", "rdy_ns")
 DAC = ("en_err_max_pct", "step_err_max_pct", "off_na")
 HEADROOM = ("ic_drop_pct", "margin_mv")
@@ -43,8 +43,7 @@ RUNS = [
     Run("R1", "dac_dc", "typ,slow,fast", "", ("step_lsb_max", "dnl_lsb_max", "compliance_pct"),
         "DAC output over all 128 codes: largest step and DNL in LSB, and compliance (Ic, Id, I0 outputs)"),
     Run("T1", "input_loop", "typ,slow,fast", "temp=0,27,85", INPUT,
-        "trigger input resistance averaged over the threshold swing as a share of Rin, the least "
-        "saturation margin of the input loop, and its phase margin"),
+        "trigger input resistance over 0 to 40 uA as a share of Rin, and the input loop margin"),
     Run("T2", "schmitt", "typ,slow,fast", "", TRIGGER,
         "trigger delay sum from vcap at the oscillator's slope, its largest change over 1.08 to 1.32 V "
         "and 0 to 85 C, each edge and the thresholds"),
