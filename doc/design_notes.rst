@@ -80,6 +80,27 @@ Faster trigger spread the range under mismatch (second attempt on range_high, os
    1.4; the rest was not traced. The trigger was not kept. Its speed with the matching of the kept
    input stage is the next step.
 
+Regulated common-gate trigger not kept (second attempt on drift and osc at slow)
+   The follower and its copy were replaced by a regulated common-gate input: a 40 uA nb sink at
+   x, a common-gate device carrying the sink current less Iin to the comparison node, a PMOS level
+   shift and an NMOS common-source stage holding x. I0 became a cascoded NMOS sink switched onto
+   the comparison node in the charge phase, and the decision stage a PMOS transimpedance stage of
+   10 uA with a 100 kohm feedback resistor and a one-to-one replica stage, both biased from Iu.
+   Its input resistance averaged over the threshold swing was 0.71 % of Rin at typ (input_loop,
+   loop broken by an inductor at the level shift's gate, 70 degrees of margin), and code 64 at slow
+   rose to 16.22 MHz (osc, slow). But its delay sum from vcap at 9.75 mV/ns was 4.88 ns at typ and
+   moved by 2.50, 3.36 and at least 2.70 ns over 1.08 to 1.32 V and 0 to 85 C at typ, slow and fast
+   (schmitt bench, each corner), against 0.16 ns: Vx rose 1.1 mV/K, the input loop's crossover fell
+   from 96 to 54 MHz when hot, and the decision stage still slowed hot and at 1.08 V. Trimmed at
+   typ (code 99) the macro then drifted -7.6 to +1.2 % (trim bench, typ, with the lean DAC and the
+   enable latch), no better than the kept trigger's -7.0 to +1.9 %. Dumping I0 into the first
+   stage in the discharge phase also put the lower threshold about 1.5 uA low, so the duty at fast
+   was 57.4 % (osc, fast), the supply current at typ 206 uA, and input_loop found no operating
+   point at slow. Rows already met would have been lost, so the cell was not kept. Its input stage
+   meets the input-resistance budget; the decision stage's delay change is the open problem, and
+   a bias that rises with temperature for both the input loop and the decision stage is the next
+   step.
+
 Timing capacitor and duty
 -------------------------
 
