@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed. The table keeps each failing case, its severity,
 the fix or the reason for none, the test or run that shows it, and its state in this release. R1 to
-R12 come from the first review; S1 to S3 from a second review of the plan. The states name the run
-that produced them, as given in the README's results table.
+R12 come from the first review; S1 to S3 from a second review of the plan; T1 to T11 from the
+review of the revision after the first build; P1 to P5 are faults found in the benches and the DAC
+by that review. The states name the run that produced them, as given in the README's results
+table.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +113,97 @@ that produced them, as given in the README's results table.
      - Matched 10u/1u shunt and copy; the copy drain is held near Vx by a cascode.
      - carries and ends benches with mismatch. State: the pair's area gives about 1 % of copy
        error a sigma, listed in signoff/pending with the mismatch rows.
+   * - T1
+     - A copied shunt cannot meet matching and speed at once: about 1.7 % of frequency a sigma from
+       the 10u/1u pair, 2.2 ns an edge for a pair matched to 0.8 %.
+     - High
+     - Regulated common-gate input carrying Iin itself to the comparison node, with no copy.
+     - A regulated common-gate trigger was built and run (design notes, second attempt): its
+       input resistance was 0.71 % of Rin at typ, but its delay change and duty at fast would have
+       lost met rows, so it was not kept. State: the kept trigger still has the copy; ends and
+       carries with mismatch in the CI run. Open.
+   * - T2
+     - The decision-stage budget did not add up: each ns of delay sum costs 2.8 to 3.1 % of
+       frequency.
+     - High
+     - Budget on the change of the delay sum itself, at most 0.16 ns anywhere in the range.
+     - schmitt bench prints sum_td_ns and dsum_td_max_ns (row schmitt_delay_change). State:
+       missed at every corner; listed in signoff/pending.
+   * - T3
+     - Nothing cancelled rppd's 170 ppm/K in the period.
+     - Medium
+     - About 7 % of each resistor unit in rhigh, in R and Rin alike.
+     - rhigh's coefficient and noise checked in ngspice (design notes, Bias); drift shares of the
+       resistors (Drift shares). State: built.
+   * - T4
+     - A fixed follower drop misses the input-resistance rule hot.
+     - High
+     - The common-gate input of T1.
+     - input_loop at 0, 27 and 85 C (Design review runs). State: open with T1.
+   * - T5
+     - CLK = up AND EN gives pulses of a few ns when EN falls, and the phase cannot finish.
+     - High
+     - Enable latch open only while CLK is low; a run latch holds the trigger at rest until the
+       bias is ready.
+     - clean_clock bench, rows clean_clock_phase, clean_clock_off and clean_clock_partial at
+       every corner. State: see signoff/pending for the slow corner.
+   * - T6
+     - With a common-gate input an I0 source sets the upper threshold at I1 - I0.
+     - Medium
+     - I0 as a sink in the charge phase.
+     - Built in the regulated common-gate trigger that was not kept; the kept trigger sources I0
+       into a copy, where the source is right.
+   * - T7
+     - Timing an edge from the input current's crossing leaves out the input stage's lag.
+     - Medium
+     - Each edge timed from vcap crossing its static threshold at the oscillator's slope.
+     - schmitt bench (9.75 mV/ns, the slope at the trimmed code at every corner). State: done.
+   * - T8
+     - The current freed by a common-gate input was counted twice.
+     - Low
+     - The decision stage's current comes from the old class-A current and the DAC.
+     - supply_current row; the DAC now draws 17 uA at typ (dac_supply row) against 41 uA.
+   * - T9
+     - The regulated input's lag moves with temperature by up to 0.48 ns.
+     - Medium
+     - Hold the input loop's bandwidth over temperature; the lag counts in the delay sum.
+     - schmitt bench from vcap. State: open with T1 and T2.
+   * - T10
+     - A local rail does not hold the delay over temperature.
+     - Medium
+     - Decision stages biased from Iu.
+     - Built in the trigger that was not kept; its delay sum still moved 2.5 ns at typ. Open.
+   * - T11
+     - An Iu-biased stage costs current and its I0 sink moved with VDD.
+     - Medium
+     - Current back from the DAC; I0 cascoded.
+     - dac_supply row (17 uA at typ); supply_current row.
+   * - P1
+     - ``let running = tfb > tfa`` in the osc bench wrote a file instead of comparing.
+     - Low
+     - ``gt`` in every let comparison.
+     - osc bench. State: done.
+   * - P2
+     - The input loop bench's return ratio from a DC step is set at low frequency by the step's
+       width.
+     - Medium
+     - Break the loop for real.
+     - Done in the input_loop bench of the trigger that was not kept (inductor break at the level
+       shift's gate). The kept trigger's bench still uses the step; listed in signoff/pending.
+   * - P3
+     - None of the DAC's five regulated-cascode amplifiers had a stability bench, and the DAC
+       benches fed it from ideal bias sources.
+     - Medium
+     - A lean DAC with two loops, each with a bench on the real bias cell and real loads.
+     - dac_line_loop and dac_reg_loop, rows dac_line_pm and dac_reg_pm at every corner.
+   * - P4
+     - A trim point started from another code was measured 0.2 to 0.5 us after the code step.
+     - Low
+     - Measured from 0.75 us after the step; each point prints its start.
+     - trim bench and its tests. State: done.
+   * - P5
+     - The schmitt bench's ramp was 1.6 times the oscillator's slope and timed from the input
+       current's crossing.
+     - Medium
+     - As T7.
+     - schmitt bench. State: done.

@@ -45,6 +45,10 @@ ENABLE_MEASURE_FROM_S = 3.0e-6
 ENABLE_STOP_S = 3.4e-6
 OP_FAILED = re.compile(r"transient op started|operating point could not be simulated", re.IGNORECASE)
 
+# The capacitor starts above the upper threshold, so the trigger starts in its discharge phase,
+# where the enable latch is open and the operating point has one solution.
+PRESET = ".ic v(xosc.vcap)=0.8"
+
 # Against a 5 ps step, the oscillator reads 0.2 % fast at 100 ps, 0.1 % at 50 ps and
 # 0.02 % at 20 ps, where a point costs twice the CPU time of 50 ps.
 STEP_S = 0.05e-9
@@ -143,7 +147,7 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "measure_from": f"{measure_from:g}",
         "first_edge": first_edge,
         "last_edge": last_edge,
-        "preset": "* none after an enable start" if enable_start else ".ic v(xosc.vcap)=0.3",
+        "preset": "* none after an enable start" if enable_start else PRESET,
     }
     for bit, level in enumerate(code_levels(code)):
         fields[f"t{bit}"] = level
