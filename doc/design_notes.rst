@@ -396,22 +396,102 @@ CLK partway just above 0.5 V at the slow corner
 Trim point found no operating point with EN high
    With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
    found no operating point at code 64 with EN high (gmin and source stepping failed, first at
-   the internal node of the top rhigh unit of R), and fell back to starting from code 0. Not
-   mended; the bench was stopped before it finished.
+   the internal node of the top rhigh unit of R), and fell back to starting from code 0. The
+   point preset the capacitor at 0.3 V, below the lower threshold, so the trigger started in its
+   charge phase with both latches closed and each latch's state left to the solver. The preset is
+   now 0.8 V, above the upper threshold: the trigger starts in its discharge phase with the latches
+   open, and the point at code 64 found its operating point by gmin stepping and read 19.3576 MHz,
+   0.005 % from a 0.3 V preset in the same netlist (plain ngspice on the trim bench's deck, typ).
 
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
    took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
    scratch copy of the bench.
 
+Drift shares
+------------
+
+The shares below are measured without changing the circuit, by ``make shares`` (scripts/
+drift_shares.py through ``signoff sim review/crossings.toml shares``). At each corner the bench
+trims at 1.2 V and 27 C as the trim bench does, then runs the trimmed code at the two worst points
+of the drift grid. A temperature share heats one group of devices alone by the point's
+temperature less 27 C (trise on the kit's MOS and resistors, at 1.2 V and 27 C); the groups are the
+resistors, the bias cell with every device whose gate is on pb or nb (both halves of every mirror),
+and the rest of each cell. A supply share puts one block alone on the point's supply, with pb moved
+with it so that its mirrors keep their currents. The MIM capacitors have no temperature input and
+are left out (3.6 ppm/K, about 0.02 % at 85 C). Figures are % of the trimmed frequency.
+
+Before the revision (first build: follower trigger, rppd resistors, first DAC), commit 2a0848c,
+``signoff sim review/crossings.toml shares --corner typ`` and ``--corner fast``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - typ, 85 C, 1.08 V
+     - typ, 0 C, 1.32 V
+     - fast, 85 C, 1.08 V
+     - fast, 0 C, 1.32 V
+   * - trigger, temperature
+     - -4.61
+     - +0.21
+     - -8.17
+     - +1.21
+   * - trigger, supply
+     - -2.48
+     - +0.98
+     - -1.01
+     - +0.55
+   * - resistors, temperature
+     - -1.00
+     - +0.39
+     - -0.98
+     - +0.38
+   * - bias and mirrors, temperature
+     - +0.34
+     - -0.17
+     - +0.32
+     - -0.15
+   * - DAC, temperature and supply
+     - -0.11, -0.46
+     - +0.04, +0.16
+     - -0.09, -0.30
+     - +0.05, +0.04
+   * - timing capacitor cell, temperature and supply
+     - +0.01, -0.06
+     - -0.02, +0.02
+     - -0.06, -0.29
+     - +0.02, +0.18
+   * - bias cell and output buffer, supply
+     - -0.01, 0.00
+     - +0.01, 0.00
+     - -0.03, 0.00
+     - +0.04, 0.00
+   * - sum of shares
+     - -8.36
+     - +1.62
+     - -10.60
+     - +2.32
+   * - simulated drift at the point
+     - -6.97
+     - +1.91
+     - -9.95
+     - +2.52
+
+The trigger carries most of the drift: hot, through the follower's input resistance and delay,
+and at a low supply, through the VDD-powered decision stage. The shares overlap, so their sum
+is larger than the simulated drift when hot.
+
 Whole circuit
 -------------
 
 DAC operating point does not converge at some codes
-   With the DAC's boost latch and regulated outputs, a DC operating point of the macro with EN high
-   converged at codes 0 to 8, 64, 96 and 112 but not at 15, 120, 126 or 127, and not the same way
-   at every corner. The range benches therefore start every run from EN low, let the DAC line
-   settle for 3 us, and step the code with real edges. This costs about 3 us of simulation a run.
+   With the first DAC's boost latch and regulated outputs, a DC operating point of the macro with
+   EN high converged at codes 0 to 8, 64, 96 and 112 but not at 15, 120, 126 or 127, and not the
+   same way at every corner. The range benches therefore start every run from EN low and step the
+   code with real edges. With the lean DAC and the run latch they wait 1.5 us after EN (the bias is
+   ready after 0.33 to 0.46 us, bias_dc, and the DAC settles within about 1 us of run, dac_settle),
+   in place of 3 us.
 
 Timestep failure with decoded trim bits
    Trim bits decoded from one code voltage with floor() in behavioural sources stepped without a
@@ -462,8 +542,8 @@ Off-state operating point after the paced boost
    The paced boost sink left three nodes (bk, bg, bkp) between devices that are all off once the
    boost ends or while EN is low. The codes bench at slow then found no operating point with EN
    low, and one of 16 mismatch samples at slow still does not. The benches that start the whole
-   macro (fixture and trim point) give nodesets of 0 V for those nodes, where the simulator finds
-   them when it converges; the circuit is unchanged.
+   macro (fixture and trim point) gave nodesets of 0 V for those nodes. The lean DAC has no such
+   node (every node is driven or sits on a diode with EN low), and the nodesets are gone.
 
 Osc bench wrote a file instead of comparing
    ``let running = tfb > tfa`` in the osc bench took ``>`` as an output redirection, so running
