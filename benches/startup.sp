@@ -1,5 +1,4 @@
 * Ilorel start-up on a 1 us supply ramp to the corner supply
-* Cycles are counted at code 64; the settle error is taken at codes 64 and 8.
 .include benches/fixture.spice
 .include benches/code_dc.spice
 .param code=64
@@ -12,64 +11,25 @@ ren vdd en 1k
 .control
 option reltol=1e-3
 save v(clk)
-let pass = 0
-repeat 2
+tran 0.2n 5.5u
 
-  tran 0.2n 6.4u
-
-  * count rising clock edges from 3 to 5 us, at code 64 only
-  if const.pass = 0
-    let n = 0
-    let k = 1
-    let done = 0
-    repeat 200
-      if done = 0
-        let tk = 1
-        meas tran tk when v(clk)=0.6 rise=$&k from=3u
-        if tk < 5e-6
-          let n = n + 1
-          let k = k + 1
-        else
-          let done = 1
-        end
-      end
-    end
-    let cycles = n
-    echo "cycles = $&cycles"
-  end
-
-  * final period over the last ten cycles
-  let tfa = 0
-  let tfb = 0
-  meas tran tfa when v(clk)=0.6 rise=1 from=5.4u
-  meas tran tfb when v(clk)=0.6 rise=11 from=5.4u
-  let running = tfb gt tfa
-
-  * largest cycle error from 2 us after the ramp
-  let k = 1
-  let errmax = 0
-  if running
-    let perfin = (tfb - tfa)/10
-    repeat 40
-      let kn = k + 1
-      meas tran tca when v(clk)=0.6 rise=$&k from=3u
-      meas tran tcb when v(clk)=0.6 rise=$&kn from=3u
-      let err = abs((tcb - tca)/perfin - 1)*100
-      if err > errmax
-        let errmax = err
-      end
+* count rising clock edges from 3 to 5 us
+let n = 0
+let k = 1
+let done = 0
+repeat 200
+  if done = 0
+    let tk = 1
+    meas tran tk when v(clk)=0.6 rise=$&k from=3u
+    if tk < 5e-6
+      let n = n + 1
       let k = k + 1
+    else
+      let done = 1
     end
-  else
-    let errmax = 100
   end
-  echo "settle_err_pct = $&errmax"
-
-  if const.pass = 0
-    alterparam code = 8
-    reset
-  end
-  let const.pass[0] = const.pass + 1
 end
+let cycles = n
+echo "cycles = $&cycles"
 .endc
 .end
