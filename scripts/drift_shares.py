@@ -1,8 +1,6 @@
 """Ilorel drift shares by block"""
 
-import argparse
 import dataclasses
-import os
 import re
 import sys
 from pathlib import Path
@@ -61,11 +59,9 @@ def group_of(cell: str, model: str, nodes: list):
     return cell.removeprefix("ilorel_")
 
 
-def heat(netlist: str, group: str, kelvin: float) -> str:
-    """The netlist with every device of one group raised by kelvin above the circuit."""
-    lines = []
+def cell_devices(netlist: str):
+    """(line, group) for every line of the netlist; group is None off a macro device."""
     cell = None
-    heated = 0
     for line in netlist.splitlines():
         start = SUBCKT.match(line.strip())
         if start:
@@ -73,7 +69,15 @@ def heat(netlist: str, group: str, kelvin: float) -> str:
         elif ENDS.match(line.strip()):
             cell = None
         found = device(line) if cell else None
-        if found and group_of(cell, *found) == group:
+        yield line, group_of(cell, *found) if found else None
+
+
+def heat(netlist: str, group: str, kelvin: float) -> str:
+    """The netlist with every device of one group raised by kelvin above the circuit."""
+    lines = []
+    heated = 0
+    for line, found in cell_devices(netlist):
+        if found == group:
             if "trise=" in line:
                 raise ShareError(f"device already carries trise: {line.strip()}")
             line = f"{line.rstrip()} trise={kelvin:g}"
@@ -86,19 +90,8 @@ def heat(netlist: str, group: str, kelvin: float) -> str:
 
 def groups(netlist: str) -> list:
     """Every drift group that the netlist holds, in order of first appearance."""
-    found = []
-    cell = None
-    for line in netlist.splitlines():
-        start = SUBCKT.match(line.strip())
-        if start:
-            cell = start.group(1)
-        elif ENDS.match(line.strip()):
-            cell = None
-        elif cell and device(line):
-            name = group_of(cell, *device(line))
-            if name and name not in found:
-                found.append(name)
-    return found
+    found = [group for _, group in cell_devices(netlist) if group]
+    return list(dict.fromkeys(found))
 
 
 def split_supply(top: str, instance: str) -> str:
@@ -198,19 +191,8 @@ def run(corner: trim_bench.Corner, template: Path, top: Path) -> list:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Drift shares of each block at one signoff corner")
-    parser.add_argument("--root", type=Path, default=PROJECT, help="project root holding the template and top level")
-    options = parser.parse_args(argv)
-    try:
-        corner = trim_bench.corner_from(os.environ)
-        lines = run(corner, options.root / trim_bench.TEMPLATE, options.root / trim_bench.TOP_LEVEL)
-    except (ShareError, trim_bench.BenchError, spice_run.SpiceError, spice_run.FigureError,
-            ValueError, OSError) as error:
-        print(f"shares: FAILED: {error}", file=sys.stderr, flush=True)
-        return 1
-    for line in lines:
-        print(line, flush=True)
-    return 0
+    return trim_bench.command("shares", "Drift shares of each block at one signoff corner", run,
+                              (ShareError,), argv)
 
 
 if __name__ == "__main__":

@@ -275,19 +275,24 @@ def run(corner: Corner, template: Path, top: Path) -> list:
     return lines
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Trim search and drift at one signoff corner")
+def command(label: str, about: str, run_corner, errors: tuple, argv=None) -> int:
+    """Run one corner's command bench from signoff's environment and print its figure lines."""
+    parser = argparse.ArgumentParser(description=about)
     parser.add_argument("--root", type=Path, default=PROJECT, help="project root holding the template and top level")
     options = parser.parse_args(argv)
     try:
         corner = corner_from(os.environ)
-        lines = run(corner, options.root / TEMPLATE, options.root / TOP_LEVEL)
-    except (BenchError, spice_run.SpiceError, spice_run.FigureError, ValueError, OSError) as error:
-        print(f"trim: FAILED: {error}", file=sys.stderr, flush=True)
+        lines = run_corner(corner, options.root / TEMPLATE, options.root / TOP_LEVEL)
+    except (BenchError, spice_run.SpiceError, spice_run.FigureError, ValueError, OSError) + errors as error:
+        print(f"{label}: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     for line in lines:
         print(line, flush=True)
     return 0
+
+
+def main(argv=None) -> int:
+    return command("trim", "Trim search and drift at one signoff corner", run, (), argv)
 
 
 if __name__ == "__main__":

@@ -73,3 +73,14 @@ def test_supply_split_refuses_a_missing_or_doubled_block(top):
 def test_share_sign():
     assert drift_shares.share_pct(19.6e6, 20e6) == pytest.approx(-2.0)
     assert drift_shares.share_pct(20.4e6, 20e6) == pytest.approx(2.0)
+
+
+def test_command_fails_without_a_corner(tmp_path):
+    import os
+    import subprocess
+    import sys
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    process = subprocess.run([sys.executable, str(drift_shares.PROJECT / "scripts" / "drift_shares.py")],
+                             env=clean, capture_output=True, text=True, cwd=tmp_path)
+    assert process.returncode != 0
+    assert "shares: FAILED" in process.stderr
