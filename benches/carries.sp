@@ -1,6 +1,6 @@
 * Ilorel trim steps at the major carries
-* One transient: EN rises at 10 ns and the DAC line settles for 3 us, then the code runs
-* 15 16 31 32 63 64. Each code is measured over four periods from 0.35 us after its step; the
+* One transient: EN rises at 10 ns and the bias and the DAC settle for 1.5 us, then the code
+* runs 15 16 31 32 63 64. Each code is measured over four periods from 0.35 us after its step; the
 * first code of each pair follows a jump and gets 1.2 us, measured from 0.75 us. The 0.1 ns step
 * reads every code about 0.2 % fast, the same at every code, so the steps keep their meaning.
 .include benches/fixture.spice
@@ -16,12 +16,12 @@ ren ensrc en 1k
 
 .control
 save v(clk)
-tran 0.1n 8.6u
+tran 0.1n 6.8u
 
 * frequency in each segment
 let fl = vector(6)*0
 let starts = vector(6)
-compose starts values 3.35 4.15 5.35 6.15 7.35 8.15
+compose starts values 1.55 2.35 3.55 4.35 5.55 6.35
 let i = 0
 repeat 6
   let ts = starts[i]*1e-6

@@ -1,6 +1,6 @@
 * Ilorel trim range and step: frequency at selected codes
-* One transient: EN rises at 10 ns and the DAC line settles for 3 us, then the code steps every
-* 0.8 us through 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127. Each code is measured over four
+* One transient: EN rises at 10 ns and the bias and the DAC settle for 1.5 us, then the code
+* steps every 0.8 us through 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127. Each code is measured over four
 * periods from 0.35 us after its step, once the DAC outputs have settled; code 126 follows the
 * largest jump and gets 1.2 us, measured from 0.75 us. The 0.1 ns step reads every code about
 * 0.2 % fast, the same at every code, so the steps and the range ends keep their meaning.
@@ -17,13 +17,13 @@ ren ensrc en 1k
 
 .control
 save v(clk)
-tran 0.1n 15.4u
+tran 0.1n 13.6u
 
 * frequency and duty in each segment
 let fl = vector(15)*0
 let dl = vector(15)*0
 let starts = vector(15)
-compose starts values 3.35 4.15 4.95 5.75 6.55 7.35 8.15 8.95 9.75 10.55 11.35 12.15 12.95 14.15 14.95
+compose starts values 1.55 2.35 3.15 3.95 4.75 5.55 6.35 7.15 7.95 8.75 9.55 10.35 11.15 12.35 13.15
 let i = 0
 repeat 15
   let ts = starts[i]*1e-6

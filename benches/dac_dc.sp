@@ -1,15 +1,19 @@
 Ilorel trim DAC transfer over all codes, and output compliance
 
-* bench bias on its own supply: unit diodes fed from ideal 2.5 uA sources
-vbias vb 0 {vdd}
-ipb pb 0 2.5u
-xdp pb pb vb vb sg13_lv_pmos w=4u l=2u ng=1 m=1
-inb vb nb 2.5u
-xdn nb nb 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+* bias cell from the reference, enabled at 0.1 us; the DAC's EN follows at 0.6 us, once pb and nb
+* have settled, so that code 0 is read 1.2 us after EN
+vref vrsrc 0 {vref}
+rref vrsrc vref 10k
+cref vref 0 10p
+vbe bensrc 0 pwl(0 0 0.1u 0 0.1002u {vdd})
+rbe bensrc ben 1k
+xbias vdd 0 vref ben pb nb rdy ilorel_bias
+cw_pb pb 0 15f
+cw_nb nb 0 15f
 
-* DAC supply; enable at 0.1 us through 1 kohm with a 200 ps edge
+* DAC supply; enable at 0.6 us through 1 kohm with a 200 ps edge
 vdd vdd 0 {vdd}
-ven en0 0 pwl(0 0 0.1u 0 0.1002u {vdd})
+ven en0 0 pwl(0 0 0.6u 0 0.6002u {vdd})
 ren en0 en 1k
 
 * code counter from 1.5 us on: bit k toggles every 2^k steps of 0.4 us
@@ -90,6 +94,9 @@ let smi0 = 0
 let dmic = 0
 let dmid = 0
 let dmi0 = 0
+let kic = 0
+let kid = 0
+let ki0 = 0
 let k = 1
 while k < 128
   let sic = (icn[k] - icn[k-1])/lic
@@ -97,12 +104,15 @@ while k < 128
   let si0 = (i0n[k-1] - i0n[k])/li0
   if sic > smic
     let smic = sic
+    let kic = k
   end
   if sid > smid
     let smid = sid
+    let kid = k
   end
   if si0 > smi0
     let smi0 = si0
+    let ki0 = k
   end
   if abs(sic - 1) > dmic
     let dmic = abs(sic - 1)
@@ -118,17 +128,19 @@ end
 echo "step_lsb_max = $&smic"
 echo "step_lsb_max = $&smid"
 echo "step_lsb_max = $&smi0"
+echo "largest steps end at codes $&kic (ic_add), $&kid (id_add), $&ki0 (i0_add)"
 echo "dnl_lsb_max = $&dmic"
 echo "dnl_lsb_max = $&dmid"
 echo "dnl_lsb_max = $&dmi0"
 
-* compliance at code 127 for ic_add (0.35 to 0.85 V) and id_add (0.2 to 0.75 V)
+* compliance at code 127 for ic_add and id_add (0.3 to 0.8 V at the node; ic_add's node sits
+* above its source, id_add's below)
 alterparam bl = 1
 alterparam bh = 1
-alterparam icl = 0.325
-alterparam ich = 0.825
-alterparam idl = 0.276
-alterparam idh = 0.826
+alterparam icl = 0.272
+alterparam ich = 0.772
+alterparam idl = 0.376
+alterparam idh = 0.876
 reset
 tran 1n 4.5u 0 2n
 meas tran icla avg i(vic) from=2.6u to=3u
@@ -140,7 +152,7 @@ let cid = 200*abs(idha - idla)/abs(idha + idla)
 echo "compliance_pct = $&cic"
 echo "compliance_pct = $&cid"
 
-* compliance at code 0 for i0_add (0.3 to 0.8 V)
+* compliance at code 0 for i0_add (0.3 to 0.65 V at the node)
 alterparam bl = 0
 alterparam bh = 0
 alterparam icl = 0.6
@@ -148,7 +160,7 @@ alterparam ich = 0.6
 alterparam idl = 0.45
 alterparam idh = 0.45
 alterparam i0l = 0.249
-alterparam i0h = 0.749
+alterparam i0h = 0.599
 reset
 tran 1n 4.5u 0 2n
 meas tran i0la avg i(vi0) from=2.6u to=3u

@@ -1,43 +1,55 @@
 Ilorel trim DAC line loop gain, broken at the reference gate
 
-* bench bias on its own supply: unit diodes fed from ideal 2.5 uA sources
-vbias vb 0 {vdd}
-ipb pb 0 2.5u
-xdp pb pb vb vb sg13_lv_pmos w=4u l=2u ng=1 m=1
-inb vb nb 2.5u
-xdn nb nb 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-
-* DAC enabled at code 64, outputs into mid-range sources
+* bias cell from the reference, enabled
 vdd vdd 0 {vdd}
-ven en0 0 {vdd}
-ren en0 en 1k
-vt6 t6 0 {vdd}
-vic ic_add 0 0.6
-vid id_add 0 0.45
-vi0 i0_add 0 0.55
-xdac vdd 0 en pb nb 0 0 0 0 0 0 t6 ic_add id_add i0_add ilorel_trim_dac
+vref vrsrc 0 {vref}
+rref vrsrc vref 10k
+cref vref 0 10p
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+xbias vdd 0 vref en pb nb rdy ilorel_bias
+cw_pb pb 0 15f
+cw_nb nb 0 15f
+
+* DAC enabled at code 64
+vt0 t0s 0 0
+rt0 t0s t0 1k
+vt1 t1s 0 0
+rt1 t1s t1 1k
+vt2 t2s 0 0
+rt2 t2s t2 1k
+vt3 t3s 0 0
+rt3 t3s t3 1k
+vt4 t4s 0 0
+rt4 t4s t4 1k
+vt5 t5s 0 0
+rt5 t5s t5 1k
+vt6 t6s 0 {vdd}
+rt6 t6s t6 1k
+xdac vdd 0 en pb nb t0 t1 t2 t3 t4 t5 t6 ic_add id_add i0_add ilorel_trim_dac
+
+* timing capacitor cell on ic_add and id_add, discharging (dn high, up low); the ramp node is
+* held near its mid level by a 10 kohm bench source
+vup up 0 0
+vdn dn 0 {vdd}
+xtcap vdd 0 en pb nb ic_add id_add up dn vcap ilorel_tcap
+vcaps vcs 0 0.5
+rcap vcs vcap 10k
+
+* the trigger's I0 devices on i0_add: its pb source and the conducting switch of the pair,
+* into the comparison node near 0.2 V
+xi0 i0_add pb vdd vdd sg13_lv_pmos w=28u l=2u ng=7 m=1
+xsw cmp 0 i0_add i0_add sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+vcmp cmp 0 0.2
 
 * break at MREF's gate: DC through the inductor, AC through the capacitor
 lbreak xdac.ln xdac.lref 1e12
 cinject inject xdac.lref 1
 vinject inject 0 dc 0 ac 1
 
-* the line keeps its load: a 25-unit twin of MREF with its drain near nd
-xtwin twd xdac.ln vdd vdd sg13_lv_pmos w=20u l=40u ng=25 m=1
-vtwin twd 0 0.55
-
-* start the operating point from the settled state: boost latch done, line near its level
-.nodeset v(xdac.done)={vdd} v(xdac.donb)=0 v(xdac.bst)=0 v(xdac.bstb)={vdd}
-.nodeset v(xdac.doneb)=0 v(xdac.xh)=0 v(xdac.xl)={vdd} v(xdac.co)=0
-.nodeset v(xdac.ln)={vdd-0.67} v(xdac.lref)={vdd-0.67} v(xdac.nd)=0.55 v(xdac.x)=0.55
-.nodeset v(xdac.md)=0.55 v(xdac.pa)={vdd-0.48} v(xdac.pbb)={vdd-0.48} v(xdac.nf)=0.32 v(xdac.tl)=0.3
-.nodeset v(xdac.t)=0.23 v(xdac.c)=0.23 v(xdac.tb)=0.155 v(xdac.cb)=0.155 v(xdac.vcn)=0.38
-.nodeset v(xdac.vcp)={vdd-0.52} v(xdac.pi)={vdd-0.42} v(xdac.p0)={vdd-0.42}
-.nodeset v(xdac.pib)={vdd-0.14} v(xdac.p0b)={vdd-0.14} v(xdac.gd)=0.4 v(xdac.gi)=0.36 v(xdac.g0)=0.36
-.nodeset v(xdac.rg)=0.16 v(xdac.rb)=0.155 v(xdac.gsi)=0.3 v(xdac.gs0)=0.3
-
 .control
-* open the gate link so that only the break network joins the line to MREF
+* open the link so that only the break network closes the loop
+* (its mismatch is switched off first, because the kit scales it with 1/sqrt(m))
 alter @n.xdac.xrl.nr1[sw_mman] = 0
 alter @n.xdac.xrl.nr1[m] = 1e-9
 ac dec 40 1 1g

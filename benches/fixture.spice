@@ -19,8 +19,6 @@ rt6 t6s t6 1k
 
 xosc vdd 0 vref en t0 t1 t2 t3 t4 t5 t6 clk ilorel
 
-* the DAC's boost sink nodes float once the boost is off; start them where leakage holds them
-.nodeset v(xosc.xdac.bk)=0 v(xosc.xdac.bg)=0 v(xosc.xdac.bkp)=0
 
 * clock load: one buf_8 and 50 fF of wire
 xload clkb clk vdd 0 sg13g2_buf_8

@@ -34,8 +34,6 @@ rt6 t6_source T6 1k
 
 xosc VDD 0 VREF EN T0 T1 T2 T3 T4 T5 T6 CLK ilorel
 
-* the DAC's boost sink nodes float once the boost is off; start them where leakage holds them
-.nodeset v(xosc.xdac.bk)=0 v(xosc.xdac.bg)=0 v(xosc.xdac.bkp)=0
 
 * load CLK with its next stage and wire
 xload clk_load CLK VDD 0 sg13g2_buf_8

@@ -162,8 +162,7 @@ table.
      - The current freed by a common-gate input was counted twice.
      - Low
      - The decision stage's current comes from the old class-A current and the DAC.
-     - supply_current row. The lean DAC drew 17 uA at typ against 41 uA but was not kept, so
-       the current for an Iu-biased decision stage is not yet found. Open.
+     - supply_current row; the DAC now draws 17 uA at typ (dac_supply row) against 41 uA.
    * - T9
      - The regulated input's lag moves with temperature by up to 0.48 ns.
      - Medium
@@ -178,7 +177,7 @@ table.
      - An Iu-biased stage costs current and its I0 sink moved with VDD.
      - Medium
      - Current back from the DAC; I0 cascoded.
-     - supply_current row; schmitt bench thresholds at 1.08 and 1.32 V. Open with T8 and T10.
+     - dac_supply row (17 uA at typ); supply_current row.
    * - P1
      - ``let running = tfb > tfa`` in the osc bench wrote a file instead of comparing.
      - Low
@@ -196,10 +195,7 @@ table.
        benches fed it from ideal bias sources.
      - Medium
      - A lean DAC with two loops, each with a bench on the real bias cell and real loads.
-     - The lean DAC was built and its two loops kept 56 to 86 degrees at every corner, but its
-       output mirrors' mismatch would have lost range_low_mc, so it was not kept (design notes,
-       Trim DAC). The kept DAC's regulators still have no stability bench; listed in
-       signoff/pending.
+     - dac_line_loop and dac_reg_loop, rows dac_line_pm and dac_reg_pm at every corner.
    * - P4
      - A trim point started from another code was measured 0.2 to 0.5 us after the code step.
      - Low

@@ -34,7 +34,7 @@ class Run:
 TRIGGER = ("sum_td_ns", "dsum_td_max_ns", "td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
 INPUT = ("rin_pct", "pm_deg")
 BIAS = ("iu_ua", "startup_ua", "off_na", "settle_ns", "rdy_ns")
-DAC = ("settle_ns",)
+DAC = ("en_err_max_pct", "step_err_max_pct", "off_na")
 HEADROOM = ("ic_drop_pct", "margin_mv")
 CLOCK = ("min_phase_ns", "off_level_mv", "partial_pulses")
 CROSSING_CORNERS = "slow_cold_high,fast_hot_low,ss_bcs,ff_wcs"
@@ -50,9 +50,11 @@ RUNS = [
     Run("R5", "bias_dc", "typ,slow,fast", "", BIAS,
         "bias current, start-up injection, off current, settling and ready time after EN"),
     Run("R6", "dac_settle", "typ,slow,fast", "", DAC,
-        "DAC output settling to 1 % after EN at codes 64 and 8"),
+        "DAC output error 1 us after EN and 0.35 us after a code step, and its current with EN low"),
     Run("R6", "dac_line_loop", "typ,slow,fast", "", ("ugf_khz", "pm_deg"),
         "DAC gate line loop crossover and phase margin"),
+    Run("R6", "dac_reg_loop", "typ,slow,fast", "", ("ugf_khz", "pm_deg"),
+        "DAC id_add regulator crossover and phase margin"),
     Run("R8", "headroom", "slow,typ,fast", "", HEADROOM,
         "charge source at code 0: Ic drop from 0.35 to 0.75 V and margin to a 5 % drop"),
     Run("T5", "clean_clock", "typ,slow,fast", "", CLOCK,

@@ -3,36 +3,32 @@
 Ilorel is a trimmed 20 MHz relaxation oscillator hard macro for IHP SG13G2, built from sg13_lv
 devices for a 1.08 to 1.32 V supply and 0 to 85 C. It is the boot and always-on clock of a
 processor. One timing capacitor is charged and discharged by mirrored currents, and its voltage
-drives a current-mode Schmitt trigger with full control (Wang and Guggenbuehl) through a resistor
-Rin. Every current is a ratio of Iu = VREF/R, with R made of four units of the same resistor as Rin,
-so the frequency rests on Rin, C and current ratios. Each resistor unit is rppd with about 7 % of
-rhigh in series, whose opposite temperature coefficient cancels rppd's. A 7-bit trim DAC steers its
-units to the charge current, the discharge current and the trigger's hysteresis current, so the
-duty cycle stays at 50 % at every code. An enable latch, open only while CLK is low, lets a phase
-in progress finish before the currents stop, and the trigger leaves its rest state only once the
-bias is ready.
+drives a current-mode Schmitt trigger with full control (Wang and Guggenbuehl) through an rppd
+resistor Rin. Every current is a ratio of Iu = VREF/R, with R made of four units of the same rppd
+as Rin, so the frequency rests on Rin, C and current ratios. A 7-bit trim DAC steers its units to
+the charge current, the discharge current and the trigger's hysteresis current, so the duty cycle
+stays at 50 % at every code.
 
 ```
  VREF --> bias ---pb,nb---+---> trim_dac <-- T[6:0]
-          (OTA, 4R,  rdy  |      | ic_add, id_add       | i0_add
-           start-up)  |   |      v                      v
-              ^       |   +---> tcap --vcap--Rin--> schmitt --up/dn--+
-              | enl   v   |      ^  (C, Ic, Id,       (FVF input,    |
-              |    outbuf-+ run  |   switches)         copy, I1, I0) |
- EN --------->+--- (enable and   +------------- up, dn <-------------+
-                    run latches, -------------------------------------> CLK
-                    clock driver)
+          (OTA, 4R,       |      | ic_add, id_add       | i0_add
+           start-up)      |      v                      v
+                          +---> tcap --vcap--Rin--> schmitt --up/dn--> outbuf --> CLK
+                          |      ^  (C, Ic, Id,       (FVF input, copy, |
+                          |      |   switches)         I1, I0, TIA)     |
+                          |      +------------- up, dn <----------------+
+ EN ----------------------+---> every block (power-down, cap reset, CLK low)
 ```
 
 ## Blocks
 
 | Block | View | Topology |
 |---|---|---|
-| ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across 4 resistor units, start-up branch, ready comparator (rdy), power-down |
-| ilorel_trim_dac | xschem | 7-bit binary-weighted PMOS current steering on a buffered gate line with an enable boost paced by the bias, regulated-cascode output mirrors |
+| ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across 4 rppd units, start-up branch, power-down |
+| ilorel_trim_dac | xschem | 7-bit binary-weighted PMOS current steering on a buffered gate line with an enable boost, regulated-cascode output mirrors |
 | ilorel_schmitt | xschem | flipped-voltage-follower input holding Vx, cascoded copy of the shunt current, I1 and switched I0, transimpedance comparator |
-| ilorel_tcap | xschem | four cap_cmim units, steered Ic source and Id sink with dump loads, reset while run is low |
-| ilorel_outbuf | xschem | enable latch and run latch, open only while the trip signal and CLK are low, and the NAND and inverter chain that drives CLK |
+| ilorel_tcap | xschem | four cap_cmim units, steered Ic source and Id sink with dump loads, EN reset |
+| ilorel_outbuf | xschem | EN-gated NAND and inverter chain |
 | ilorel | SPICE | top level, spice/ilorel.spice |
 
 ## Ports
@@ -41,7 +37,7 @@ bias is ready.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.6 V reference; drives MOS gates only, and needs at least 10 pF of decoupling at the pin (the benches drive it from 10 kohm) |
-| EN | in | high runs the oscillator; low stops it at the end of the phase in progress, then turns every current off, discharges C and holds CLK low |
+| EN | in | high runs the oscillator; low turns every current off, discharges C and holds CLK low |
 | T0 to T6 | in | trim code, T0 the LSB; a higher code gives a higher frequency |
 | CLK | out | clock; the benches load it with the kit's sg13g2_buf_8 and 50 fF |
 
