@@ -243,6 +243,17 @@ Output gains under mismatch
    cause is the small weak-inversion NMOS mirrors of the sums (1 to 3 um2 at 0.5 um) and the
    reference copy MDD and MNM. Larger mirrors need standing current to keep their speed; not done yet.
 
+Code 0 past 20 MHz at fast under mismatch
+   With the complement sum diode and the i0 fold at 1u/0.5u fingers, one of 14 mismatch samples
+   of the ends bench at fast put code 0 at 20.14 MHz (18.49 to 20.14 MHz, whole sign-off run,
+   stopped before the last two samples), where the first DAC stayed within 18.55 to 19.48 MHz:
+   at code 0 the DAC supplies about a quarter of I0, and those weak-inversion pairs set its gain.
+   The four devices of the complement path (MDC, MNC, MDP0, MPI0) are now 2 um long at the same
+   W/L, 16 times the area, and code 0 spreads from 18.81 to 19.82 MHz over the 16 samples
+   (``signoff sim signoff/ilorel.toml ends --corner fast --samples 16``). Their larger gates slow
+   the complement path at its standing current (code 127), where it carries 80 nA of the trigger's
+   17.5 uA of I0.
+
 Earlier design
 ~~~~~~~~~~~~~~
 

@@ -347,42 +347,42 @@ C {lab_pin.sym} 20 1670 0 1 {name=lMCC_d lab=c}
 C {lab_pin.sym} 20 1700 0 1 {name=lMCC_b lab=VSS}
 C {lab_pin.sym} 20 1730 0 1 {name=lMCC_s lab=cm}
 T {complement diode cascode} -20 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MDC l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MDC l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1700 0 0 {name=lMDC_g lab=c}
 C {lab_pin.sym} 420 1670 0 1 {name=lMDC_d lab=cm}
 C {lab_pin.sym} 420 1700 0 1 {name=lMDC_b lab=VSS}
 C {lab_pin.sym} 420 1730 0 1 {name=lMDC_s lab=VSS}
-T {complement sum diode, four 1u fingers} 380 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {complement sum diode, four 4u/2u fingers: long for matching at code 0} 380 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1700 0 0 {name=lMNC_g lab=c}
 C {lab_pin.sym} 820 1670 0 1 {name=lMNC_d lab=i0n}
 C {lab_pin.sym} 820 1700 0 1 {name=lMNC_b lab=VSS}
 C {lab_pin.sym} 820 1730 0 1 {name=lMNC_s lab=VSS}
-T {i0 fold: two fingers, half the complement sum} 780 1750 0 0 0.2 0.2 {}
+T {i0 fold: two 4u/2u fingers, half the complement sum} 780 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=MNCC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1700 0 0 {name=lMNCC_g lab=vcn}
 C {lab_pin.sym} 1220 1670 0 1 {name=lMNCC_d lab=p0}
 C {lab_pin.sym} 1220 1700 0 1 {name=lMNCC_b lab=VSS}
 C {lab_pin.sym} 1220 1730 0 1 {name=lMNCC_s lab=i0n}
 T {i0 fold cascode} 1180 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=MDP0 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=MDP0 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1700 0 0 {name=lMDP0_g lab=p0}
 C {lab_pin.sym} 1620 1670 0 1 {name=lMDP0_s lab=VDD}
 C {lab_pin.sym} 1620 1700 0 1 {name=lMDP0_b lab=VDD}
 C {lab_pin.sym} 1620 1730 0 1 {name=lMDP0_d lab=p0m}
-T {i0 fold diode} 1580 1750 0 0 0.2 0.2 {}
+T {i0 fold diode, 4u/2u fingers for matching} 1580 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1700 0 0 {name=MP0C l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 1700 0 0 {name=lMP0C_g lab=vcp}
 C {lab_pin.sym} 2020 1670 0 1 {name=lMP0C_s lab=p0m}
 C {lab_pin.sym} 2020 1700 0 1 {name=lMP0C_b lab=VDD}
 C {lab_pin.sym} 2020 1730 0 1 {name=lMP0C_d lab=p0}
 T {i0 fold diode cascode} 1980 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=MPI0 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=MPI0 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 1700 0 0 {name=lMPI0_g lab=p0}
 C {lab_pin.sym} 2420 1670 0 1 {name=lMPI0_s lab=VDD}
 C {lab_pin.sym} 2420 1700 0 1 {name=lMPI0_b lab=VDD}
 C {lab_pin.sym} 2420 1730 0 1 {name=lMPI0_d lab=i0m}
-T {i0_add mirror, 2:1 back to the complement sum} 2380 1750 0 0 0.2 0.2 {}
+T {i0_add mirror, 2:1 back to the complement sum, 4u/2u fingers} 2380 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1700 0 0 {name=MPI0C l=1u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 1700 0 0 {name=lMPI0C_g lab=vcp}
 C {lab_pin.sym} 2820 1670 0 1 {name=lMPI0C_s lab=i0m}
