@@ -413,6 +413,12 @@ Trim point found no operating point with EN high
    now 0.8 V, above the upper threshold: the trigger starts in its discharge phase with the latches
    open, and the point at code 64 found its operating point by gmin stepping and read 19.3576 MHz,
    0.005 % from a 0.3 V preset in the same netlist (plain ngspice on the trim bench's deck, typ).
+   At other codes and conditions the operating point with EN high still fails often (at typ, code
+   75 at 1.08 V and 0 C and at 1.2 V and 0 C; at slow, codes 112 and 120), and each such point
+   first runs the simulator's transient fallback to the end before the bench starts it again
+   from another code: 470 to 930 s of CPU for one point against about 50 s for a plain start (CI
+   run of this release). The trim bench is therefore given 100 minutes a corner. A start that
+   resolves the latches, the ready comparator and the DAC's line without that fallback is open.
 
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ

@@ -43,74 +43,34 @@ stays at 50 % at every code.
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads; no layout is drawn yet. Each
-comes from `signoff sim signoff/ilorel.toml BENCH --corner CORNER` on 2026-12-25, one bench at one
-corner, with the rows' own supply and temperature; the mismatch figures are 16 fixed-seed samples.
-The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V,
-85 C); the range and trim rows run at 1.2 V and 27 C at each corner's process.
-The osc rows are from runs after the DAC's boost was paced by the bias current; the other rows
-are from runs before that change and before the truncation tolerance was tightened (design
-notes), since the whole run with both was the CI run of this release.
+Every figure below is from the schematics with estimated wire loads: no layout is drawn yet, so
+no figure is from an extracted netlist. Each comes from the whole `signoff run signoff/ilorel.toml`
+of CI on this release (commit @COMMIT@, 2026-12-25), with the rows' own supply and temperature;
+the mismatch figures are 16 fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss,
+wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C
+at each corner's process. A range means the least and greatest value over the row's runs at that
+corner. The rows not met are listed, with their reasons, in signoff/pending.
 
-| Row | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| osc_typ: code 64 | 19 to 21 MHz | 19.33 | | | osc |
-| osc: code 64 | 15 to 26 MHz | 19.33 | 14.79 (missed) | 21.50 | osc |
-| duty (codes 64 and 8) | 45 to 55 % | 49.80, 49.76 | 49.99, 49.86 | 48.86, 48.71 | osc |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.004, 0.015 | 0.006, 0.004 | 0.025, 0.044 | osc |
-| supply_current | at most 200 uA | 197.1 | | | osc |
-| range_low: code 0 | at most 20 MHz | 15.76 | 12.99 | 19.16 | codes |
-| range_high: code 127 | at least 20 MHz | 23.48 | 19.25 (missed) | 28.50 | codes |
-| step | at most 0.4 % | 0.332 | 0.326 | 0.335 | codes |
-| range_low_mc: code 0 | at most 20 MHz | | | 18.41 to 19.71 | ends |
-| range_high_mc: code 127 | at least 20 MHz | | 18.60 to 19.78 (missed; run with rshunt=1e12, see the design notes) | | ends |
-| step_mc: carries | at most 0.4 % | 0.319 to 0.329 | | | carries |
-| startup: cycles from 3 to 5 us | at least 20 | | 29 to 31 | | startup |
-| bias_pm | at least 45 deg | 69.2 | 67.4 | 72.6 | bias_loop |
-| bias_pm_mc | at least 45 deg | | 66.8 to 67.9 | | bias_loop |
-| input_pm (estimate, see the bench) | at least 45 deg | 70.0 | 70.0 | 76.6 | input_loop |
-| trim_error | within 0.5 % | -0.12 (code 75) | -3.79 (code 127, missed) | +0.10 (code 14) | trim |
-| drift | within 2 % | -7.0 to +1.9 (missed) | -8.3 to +2.8 (missed) | -10.0 to +2.5 (missed) | trim |
-| jitter, stretch, estimated from .noise | at most 20 ps | 257 | 234 | 302 | noise |
+| Row | typ | slow | fast |
+|---|---|---|---|
+@TABLE@
 
 The model, the trim logic, its co-simulation and its flow are not built yet, so their rows
 (model_match, model_trim, logic_bench, logic_reset, cosim, flow_setup, flow_hold, flow_violations)
 have no figure and stand in signoff/pending.
 
-Further figures that the benches print, from the same kind of runs:
-
-| Figure | typ | slow | fast | Bench |
-|---|---|---|---|---|
-| trigger thresholds IL2H, IH2L at code 64 (uA) | 29.7, 9.2 | | | schmitt |
-| trigger delay, falling and rising edge (ns) | 3.0, 2.3 | | | schmitt |
-| trigger input resistance over 0 to 40 uA, share of Rin (%) | 6.1 | 1.9 | 30.9 | input_loop |
-| duty at codes 0 and 127 (%) | 49.5, 49.9 | 49.5, 49.8 | 49.9, 49.9 | codes |
-| bias loop crossover (MHz) | 10.8 | 11.4 | 9.1 | bias_loop |
-| charge source at code 0: Ic drop from 0.35 to 0.75 V (%), margin to a 5 % drop (mV) | 0.90, 256 | 1.12, 151 | 0.79, above 0.53 V | headroom |
-
-A settled point of the whole macro costs about 37 s of one core at typical (trim bench); the
-DAC's 172 transistors take about two thirds of it.
-
 ## CI time
 
-The costs below are core-seconds a run, read from the run folders of a whole `signoff run` on
-2026-12-25 on 8 cores. Every range bench starts from EN low and waits 3 us for the DAC's gate line,
-because code 0 still reads 1 % fast 1.8 us after EN.
+The costs below are core-seconds a run, read from the run folders of the CI run above (time from
+a run's deck to its last file) on 8 cores.
 
 | Bench | Runs | Core-seconds a run | Core-minutes |
 |---|---|---|---|
-| ends | 16 samples at fast, 16 at slow | 235 | 125 |
-| carries | 16 samples at typ | 350 | 93 |
-| trim (command) | 3 corners, 17 settled points each | 730 | 37 |
-| codes | 3 corners | 700 | 35 |
-| startup | 16 samples at slow | 88 | 23 |
-| osc, and its fault | 4 | 230 | 15 |
-| bias_loop, input_loop, noise | 22 | under 20 | 3 |
-| total | | | about 330 |
+@COST@
 
-That is about 45 minutes on 8 cores against the 30 minutes that CI aims at; the whole run on
-2026-12-25 took 65 minutes while other simulations shared the cores. The slow DAC line and the
-DAC's share of each point are the two costs to cut.
+The whole run took @WALL@ minutes. It is above the 200 core-minutes and the 30 minutes aimed at
+(signoff/pending). The DAC's device count fell from 177 to 64, but the enable latch and the ready
+comparator added about 70 devices to every whole-macro simulation.
 
 ## Sign-off
 
