@@ -146,7 +146,8 @@ table.
      - Enable latch open only while CLK is low; a run latch holds the trigger at rest until the
        bias is ready.
      - clean_clock bench, rows clean_clock_phase, clean_clock_off and clean_clock_partial at
-       every corner. State: see signoff/pending for the slow corner.
+       every corner. State: each row misses at one corner or more (9.49 ns at typ and 1.08 ns at
+       fast, 649 mV off at typ, a partial pulse at slow); listed in signoff/pending.
    * - T6
      - With a common-gate input an I0 source sets the upper threshold at I1 - I0.
      - Medium

@@ -44,33 +44,64 @@ stays at 50 % at every code.
 ## Results
 
 Every figure below is from the schematics with estimated wire loads: no layout is drawn yet, so
-no figure is from an extracted netlist. Each comes from the whole `signoff run signoff/ilorel.toml`
-of CI on this release (commit @COMMIT@, 2026-12-25), with the rows' own supply and temperature;
-the mismatch figures are 16 fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss,
-wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C
-at each corner's process. A range means the least and greatest value over the row's runs at that
-corner. The rows not met are listed, with their reasons, in signoff/pending.
+no figure is from an extracted netlist. The range, carry and trim figures come from the whole
+`signoff run signoff/ilorel.toml` of a CI run on this release (2026-12-25), which was stopped once
+those benches had run (the trim bench part of the way through its drift points); the others come
+from `signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs of the named bench on the same
+circuit, except where the last column says otherwise. Each run uses the row's own supply and
+temperature, and the mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V,
+27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at
+1.2 V and 27 C at each corner's process. Every row not met is listed, with its reason, in
+signoff/pending.
 
-| Row | typ | slow | fast |
-|---|---|---|---|
-@TABLE@
+| Row | Limit | typ | slow | fast | Bench and run |
+|---|---|---|---|---|---|
+| osc_typ: code 64 | 19 to 21 MHz | 19.35 | | | osc |
+| osc: code 64 | 15 to 26 MHz | 19.35 | 14.63 (missed) | 21.70 | osc |
+| duty (codes 64 and 8) | 45 to 55 % | 49.53 to 49.59 | 49.42 to 49.55 | 48.73 to 48.80 | osc |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0017 to 0.0026 | 0.0012 to 0.0034 | 0.0020 to 0.0048 | osc |
+| supply_current | at most 200 uA | 175.1 | | | osc |
+| range_low: code 0 | at most 20 MHz | 15.89 | 12.99 | 19.46 | codes, CI run |
+| range_high: code 127 | at least 20 MHz | 23.42 | 19.03 (missed) | 28.71 | codes, CI run |
+| step | at most 0.4 % | 0.316 | 0.314 | 0.313 | codes, CI run |
+| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.81 to 19.82 | ends |
+| range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.49 to 19.54 (missed) | | ends, CI run |
+| step_mc: carries, 7 of 16 samples | at most 0.4 % | 0.292 to 0.346 | | | carries, CI run (stopped) |
+| trim_error | within 0.5 % | +0.036 (code 75) | -5.1 at code 126 (missed) | +0.08 (code 9) | trim, CI run |
+| drift | within 2 % | -3.40 at 1.08 V and 0 C (missed; other points not reached) | | -0.44 at 1.08 V and 0 C, +1.21 at 1.2 V and 0 C | trim, CI run |
+| input_pm | at least 45 deg | | 70.4 | | input_loop |
+| startup_settle (project) | at most 1 % | | 0.0029 to 0.0091 | | startup_settle |
+| schmitt_delay_change (project) | at most 0.16 ns | 1.06 (missed) | | | schmitt, before the DAC's complement-path change |
+| clean_clock_phase (project) | at least 12.5 ns | 9.49 (missed) | 29.64 | 1.08 (missed) | clean_clock |
+| clean_clock_off (project) | within 60 mV | 649 (missed) | 156 (missed) | 0.06 | clean_clock |
+| clean_clock_partial (project) | none | 0 | 1 (missed) | 0 | clean_clock |
+| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.0 | 84.2, 55.8 | 86.0, 57.2 | dac_line_loop, dac_reg_loop, before the DAC's complement-path change |
+| dac_supply (project) | at most 20 uA | 17.15 | | | dac_settle, before the DAC's complement-path change |
+| bias_pm, bias_pm_mc | at least 45 deg | 66.1 | 63.9; 16 samples 62.97 to 64.19 | 70.1 | bias_loop, with the ready comparator and the first DAC |
 
-The model, the trim logic, its co-simulation and its flow are not built yet, so their rows
-(model_match, model_trim, logic_bench, logic_reset, cosim, flow_setup, flow_hold, flow_violations)
-have no figure and stand in signoff/pending.
+Not run on this release: startup (16 samples at slow), the noise bench (jitter, stretch), the
+planted start-up fault, and the rows above that name an earlier circuit. The model, the trim logic,
+its co-simulation and its flow are not built yet, so their rows (model_match, model_trim,
+logic_bench, logic_reset, cosim, flow_setup, flow_hold, flow_violations) have no figure and stand
+in signoff/pending.
 
 ## CI time
 
 The costs below are core-seconds a run, read from the run folders of the CI run above (time from
-a run's deck to its last file) on 8 cores.
+a run's deck to its last file) on 8 cores, for the benches that ran before it was stopped.
 
 | Bench | Runs | Core-seconds a run | Core-minutes |
 |---|---|---|---|
-@COST@
+| trim | 3 corners, stopped after 10 to 13 points each | about 2,100 so far | 104 so far |
+| ends | 16 samples at fast, 16 at slow | 167 | 89 |
+| carries | 12 of 16 samples at typ | 207 | 41 |
+| codes | 3 corners | 728 | 36 |
 
-The whole run took @WALL@ minutes. It is above the 200 core-minutes and the 30 minutes aimed at
+Those four benches alone took 271 core-minutes, above the 200 core-minutes aimed at
 (signoff/pending). The DAC's device count fell from 177 to 64, but the enable latch and the ready
-comparator added about 70 devices to every whole-macro simulation.
+comparator added about 70 devices to every whole-macro simulation, and a trim point whose
+operating point fails costs 470 to 930 s of CPU against about 50 s (design notes, Enable and
+output). The trim bench is given 100 minutes a corner for that reason.
 
 ## Sign-off
 
