@@ -69,6 +69,7 @@ signoff/pending.
 | step_mc: carries, 7 of 16 samples | at most 0.4 % | 0.292 to 0.346 | | | carries, CI run (stopped) |
 | trim_error | within 0.5 % | +0.036 (code 75) | -5.1 at code 126 (missed) | +0.08 (code 9) | trim, CI run |
 | drift | within 2 % | -3.40 at 1.08 V and 0 C (missed; other points not reached) | | -0.44 at 1.08 V and 0 C, +1.21 at 1.2 V and 0 C | trim, CI run |
+| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup |
 | input_pm | at least 45 deg | | 70.4 | | input_loop |
 | startup_settle (project) | at most 1 % | | 0.0029 to 0.0091 | | startup_settle |
 | schmitt_delay_change (project) | at most 0.16 ns | 1.06 (missed) | | | schmitt, before the DAC's complement-path change |
@@ -79,11 +80,10 @@ signoff/pending.
 | dac_supply (project) | at most 20 uA | 17.15 | | | dac_settle, before the DAC's complement-path change |
 | bias_pm, bias_pm_mc | at least 45 deg | 66.1 | 63.9; 16 samples 62.97 to 64.19 | 70.1 | bias_loop, with the ready comparator and the first DAC |
 
-Not run on this release: startup (16 samples at slow), the noise bench (jitter, stretch), the
-planted start-up fault, and the rows above that name an earlier circuit. The model, the trim logic,
-its co-simulation and its flow are not built yet, so their rows (model_match, model_trim,
-logic_bench, logic_reset, cosim, flow_setup, flow_hold, flow_violations) have no figure and stand
-in signoff/pending.
+Not run on this release: the noise bench (jitter, stretch), the planted start-up fault, and the
+rows above that name an earlier circuit. The model, the trim logic, its co-simulation and its flow
+are not built yet, so their rows (model_match, model_trim, logic_bench, logic_reset, cosim,
+flow_setup, flow_hold, flow_violations) have no figure and stand in signoff/pending.
 
 ## CI time
 
