@@ -66,7 +66,7 @@ signoff/pending.
 | step | at most 0.4 % | 0.316 | 0.314 | 0.313 | codes, CI run |
 | range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.81 to 19.82 | ends |
 | range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.49 to 19.54 (missed) | | ends, CI run |
-| step_mc: carries, 7 of 16 samples | at most 0.4 % | 0.292 to 0.346 | | | carries, CI run (stopped) |
+| step_mc: carries, 16 samples | at most 0.4 % | 0.292 to 0.359 | | | carries |
 | trim_error | within 0.5 % | +0.036 (code 75) | -5.1 at code 126 (missed) | +0.08 (code 9) | trim, CI run |
 | drift | within 2 % | -3.40 at 1.08 V and 0 C (missed; other points not reached) | | -0.44 at 1.08 V and 0 C, +1.21 at 1.2 V and 0 C | trim, CI run |
 | startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup |
