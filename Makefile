@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ilorel.toml
 PYTHON ?= python3
 
-.PHONY: all netlists stimuli test unit signoff review crossings shares
+.PHONY: all netlists stimuli test unit signoff review crossings shares rules
 
 all: netlists
 	signoff sim $(CONFIG) osc --corner typ
@@ -51,3 +51,10 @@ crossings: review
 # drift shares of each block at the three corners, recorded in doc/drift_shares.rst
 shares: netlists
 	$(PYTHON) scripts/review_runs.py --set shares
+
+# the project's own measure of LU.b and the wide-metal spacings on one drawn cell:
+# make rules GDS=file.gds CELL=name (exit 1 on a violation, 2 on a bad input, 3 without the kit's layers)
+RULES_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+rules:
+	@test -n "$(GDS)" && test -n "$(CELL)" || { echo "usage: make rules GDS=file.gds CELL=name" >&2; exit 2; }
+	PDK_ROOT=$(PDK_ROOT) $(RULES_PYTHON) scripts/layout_rules.py "$(GDS)" "$(CELL)"

@@ -113,7 +113,7 @@ signoff/pending, which CI prints.
 
 ## Use
 
-You need ngspice 45, xschem, Python 3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and
+You need ngspice 45, xschem, Python 3 with pytest and the klayout module, the IHP SG13G2 kit in `$PDK_ROOT`, and
 `signoff`.
 
 | Command | What it does |
@@ -123,6 +123,7 @@ You need ngspice 45, xschem, Python 3 with pytest, the IHP SG13G2 kit in `$PDK_R
 | `make stimuli` | types out the trim-bit sources of the range benches (benches/*_bits.spice) |
 | `make review` or `make crossings` | runs the design review benches at the corners, temperatures and supplies of the review, and each block's shortest bench at the crossings of review/crossings.toml (slow with a high supply, fast and hot with a low supply, slow transistors with fast passives and the reverse), and writes Design review runs (doc/review_runs.rst), failures included |
 | `make shares` | trims at each corner and measures each block's share of the drift at 85 C with 1.08 V and at 0 C with 1.32 V (scripts/drift_shares.py), and writes Drift shares (doc/drift_shares.rst); about 33 settled points a corner |
+| `make rules GDS=FILE CELL=NAME` | measures the kit's LU.b and wide-metal spacings (M1.e, M1.f, M2.e to M5.f, TM2.bR) on one cell of a GDS file with scripts/layout_rules.py in `$PYTHON_EXE`, which needs the klayout Python module; prints one `rules.NAME = COUNT` figure a rule and each violation's place, and fails on any violation or on an input it can't read |
 
 CI (.ci/run) installs what it uses and calls `make test`.
 
