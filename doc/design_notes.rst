@@ -101,6 +101,31 @@ Regulated common-gate trigger not kept (second attempt on drift and osc at slow)
    a bias that rises with temperature for both the input loop and the decision stage is the next
    step.
 
+Follower headroom from a longer shunt not kept (third attempt on drift)
+   In the kept trigger Vx rises about 0.6 mV/K and y falls about 0.5 mV/K, so hot the follower
+   keeps only about 60 mV of drain voltage at the lower threshold and leaves saturation. Scratch
+   operating-point sweeps at 1.2 V with the lean DAC and the real bias cell (not committed) put
+   the input resistance averaged over 10 to 30 uA at 0.9 and 5.2 % of Rin at typ for 0 and 85 C,
+   and 1.2 and 11.3 % at fast; in the input_loop bench (largest value over 0 to 40 uA) the kept
+   trigger reads 2.4 and 27.1 % at typ and 5.5 and 30.1 % at fast (review run T1 on commit
+   0465afd). The third attempt raised y instead: shunt and copy
+   10u/2u in place of 10u/1u, the follower bias 1.5 times (24u/2u), and I1's source widened in
+   step so the thresholds stay at 29.8 and 8.9 uA (commit ed640fd on a local branch, not in main). The input
+   resistance fell to 1.7 and 10.1 % at typ and 1.9 and 16.9 % at fast (input_loop, 0 and 85 C),
+   and the trimmed drift at typ fell from -6.47 to +1.31 % (kept trigger, code 75) to -3.93 to
+   +1.55 % (code 91); at fast it was -4.76 to +1.47 % (code 20). The worst point is now 1.08 V,
+   where the decision stage slows: the delay sum grew from 4.49 to 6.41 ns at typ and its change
+   over 1.08 to 1.32 V and 0 to 85 C from 1.24 to 1.55 ns (schmitt bench, typ), since the y node
+   swings further at a lower gm. Code 64 at typ fell to 18.53 MHz, below the 19 MHz of osc_typ,
+   and to 14.05 MHz at slow, and the supply current rose to 184.3 uA (osc bench, typ and slow).
+   A met row would have been lost, so the cell was not kept. Runs: signoff sim trim at typ and
+   fast, schmitt at typ, input_loop at typ and fast with --at temp=0,85, osc at typ and slow, on
+   that commit; the kept trigger's trim at typ on commit 694339c (trim bench with the running-
+   macro start). Of the three attempts, none held both the input resistance and the delay
+   change; the supply share of the VDD-powered decision stage (about -3.1 % at 1.08 V) is now the
+   larger part, and the next step is a decision stage whose delay does not follow VDD with an
+   input stage of the kept speed.
+
 Timing capacitor and duty
 -------------------------
 
