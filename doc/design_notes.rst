@@ -396,13 +396,76 @@ Phase that could not finish on a sag at the slow corner
    On a sag from 1.08 to 0.6 V at slow, the trigger began a charge phase near 0.7 V, the bias then
    dropped out, and the phase could not finish while the rail stayed low, so CLK stayed a valid
    high at the sagging rail: 661 mV with VDD below 0.65 V (clean_clock, slow). The enable latch is
-   closed during a high phase by design, so rdy falling cannot end it. Not mended. A fix would end
-   such a phase once rdy has been low for more than a quarter period (an RC delay from rdy), which
-   keeps every phase above 12.5 ns.
+   closed during a high phase by design, so rdy falling cannot end it. The outbuf now has a ready
+   time-out: rt follows rdy up within 1 ns and down only after an RC delay (RT, about 130 kohm of
+   rhigh, into CT, a 0.2 pF gate capacitor), and rt low opens the run latch, so run falls, the
+   trigger returns to rest and CLK falls. The delay was 21 ns at fast on a 0.7 V rail (17 ns at
+   1.32 V) and 51 ns at slow on a 0.8 V rail, in a scratch deck of the time-out alone with rdy
+   stepped, so a phase cut by it has lasted more than a quarter period.
 
 CLK partway just above 0.5 V at the slow corner
-   At slow the output chain settles later on the ramp than at typical: CLK reached 157 mV at
-   VDD = 0.54 V (clean_clock, slow), inside the window that the bench judges. Not mended.
+   At slow the output chain settled later on the ramp than at typical: CLK reached 157 mV at
+   VDD = 0.54 V (clean_clock, slow), inside the window that the bench judges, and the bench
+   counted it as a partial pulse. Below about 0.55 V at slow and 0 C the displacement currents of
+   the 1 us ramp swamp the leakage of the chain, so each node sits at its capacitive share of the
+   rail: n1 was at 0.28 V with VDD at 0.53 V, n2 at 0.24 V and CLK at 0.12 V. A 75 fF MIM capacitor
+   from n1 to VSS (CN1) now holds n1 low, so n2 follows VDD and M10 holds CLK. In a scratch copy of
+   the bench cut to the first 0.62 us (slow), CLK from VDD = 0.5 V peaked at 146 mV without it,
+   22 mV with 37 fF and 0.1 mV with 75 fF.
+
+Restart within a quarter period of a CLK fall
+   A 20 ns enable-low pulse gave a low phase of 9.49 ns at 10.33 us (clean_clock, typ). CLK fell
+   at 10.3235 us, the enable latch opened with EN low, and enl, run and rdy fell. EN rose again at
+   10.3265 us, and since the bias had not dropped out, rdy was back 5 ns later, run rose at once,
+   and the trigger, whose capacitor had just been reset, started a charge phase, so CLK rose at
+   10.333 us. The run latch input dr is now quick to rise and slow to fall: its pull-down MK4 is
+   0.15 um by 16 um and CK adds about 50 fF, so run rises 22 to 27 ns after enl and rdy are both
+   high (scratch deck of the NAND alone, the three corners), and no restart follows a CLK fall
+   by less than that. On a normal start the delay adds to the bias's 320 to 475 ns.
+
+Run latch closing on a slow dr
+   With dr itself slow to fall and fed straight to the run latch, the macro never started at fast
+   after the ramp (27 CLK crossings in the whole clean clock bench, a scratch copy with this
+   circuit). As dr passed about 0.66 V, run crossed the trigger's enable threshold, the trigger
+   began a charge phase, and the run latch closed on x2 still near mid-rail, which then resolved
+   high, so run fell and the trigger returned to rest; the cycle repeated every 22 to 24 ns. Two
+   minimum inverters (MS1 to MS4) now square dr before the latch, so x2 has crossed fully before
+   run rises. In a scratch copy of the bench cut to 1.4 us at fast, the fifth CLK rise came at
+   1.19 us.
+
+CLK pulse from the trigger going to rest on a sag
+   At fast, rdy fell at 12.416 us during a discharge phase with the rail at 0.6 V, run fell at
+   12.419 us, and as the trigger went to rest its output up pulsed high for about 1.5 ns. The
+   pulse passed the NAND, which was gated by enl alone, and gave CLK a 1.08 ns pulse at 12.42 us
+   (clean_clock, fast). The pulse comes from the trigger's reset while its bias collapses, and was
+   not mended there. The CLK NAND now takes run as a third input, so the gate is closed before
+   the pulse, which run itself starts, reaches it.
+
+Run settling after the trip edge
+   With the CLK NAND gated by run alone, EN falling at 8.1785 us, as up rose, gave CLK a 0.27 ns
+   pulse (clean_clock, slow, a scratch copy of the bench with this circuit). The enable latch
+   caught the fall, run followed 1.2 ns later through dr and the run latch, but upd reached the
+   NAND 0.7 ns after up. The NAND now takes enl as well, which settles before upd arrives, and the
+   two long inverters of the trip delay (MD3 to MD6) are 1.5 um long in place of 0.5 um, so that
+   run has also settled after a race at the run latch.
+
+Clock restarting as the rail came back from a sag
+   At typical, CLK was high as the rail rose back through 0.65 V after the sag to 0.6 V (649 mV
+   at 12.564 us, clean_clock, typ): rdy came back below 0.65 V and run followed at once. With the
+   restart delay of dr in place, CLK stayed at 0.06 mV through the sag in the same bench, and the
+   first CLK edge came 74 ns after the rail passed 0.65 V.
+
+Ready comparator blind to the rail
+   With the restart delay and the time-out but no check of the rail, a charge phase began at
+   12.33 us at slow with the rail at 0.97 V, the trigger lost its bias and could not finish, and
+   rdy fell only at 12.43 us with the rail at 0.6 V, because the bias still held vr within 37 mV
+   of VREF. On the 0.6 V rail the time-out switch MT4 conducts little, and CLK was still high as
+   the rail came back (649 mV, clean_clock, slow, a scratch copy of the bench with this circuit).
+   The bias cell now has a rail check: MV1, with its gate at the midpoint of R, against an
+   Iq/4 sink MV2, gives the node rail, and rdb = NAND(co, rail). With vr held at VREF it trips at
+   0.71 V at fast, 0.80 V at typical and 0.86 V at slow (DC sweep of the pair with an ideal sink);
+   in the clean clock bench rdy fell at 0.71 V at typical and 0.73 V at slow, lower because vr
+   had already begun to drop. It adds about 0.6 uA.
 
 Trim point found no operating point with EN high
    With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
@@ -424,6 +487,8 @@ Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
    took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
    scratch copy of the bench.
+   The restart delay, the ready time-out, the CLK gate's third input, the ramp hold and the
+   squaring of dr add 16 devices to the outbuf, and the rail check adds 4 to the bias cell.
 
 Drift shares
 ------------

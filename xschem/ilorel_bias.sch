@@ -263,18 +263,18 @@ C {lab_pin.sym} 6020 670 0 1 {name=l246 lab=co}
 C {lab_pin.sym} 6020 700 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 6020 730 0 1 {name=l248 lab=VSS}
 T {holds co low with EN low, so rdy is low} 6000 760 0 0 0.2 0.2 {}
-T {rdy buffer} 6200 -40 0 0 0.3 0.3 {}
+T {rdy buffer: rdb = NAND(co, rail)} 6200 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6200 100 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6180 100 0 0 {name=l249 lab=co}
 C {lab_pin.sym} 6220 70 0 1 {name=l250 lab=VDD}
 C {lab_pin.sym} 6220 100 0 1 {name=l251 lab=VDD}
 C {lab_pin.sym} 6220 130 0 1 {name=l252 lab=rdb}
-T {minimum inverter} 6200 160 0 0 0.2 0.2 {}
+T {minimum size} 6200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6200 400 0 0 {name=MR2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6180 400 0 0 {name=l253 lab=co}
 C {lab_pin.sym} 6220 370 0 1 {name=l254 lab=rdb}
 C {lab_pin.sym} 6220 400 0 1 {name=l255 lab=VSS}
-C {lab_pin.sym} 6220 430 0 1 {name=l256 lab=VSS}
+C {lab_pin.sym} 6220 430 0 1 {name=l256 lab=rq}
 T {long, so a low co near 0.25 V draws little} 6200 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6600 100 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6580 100 0 0 {name=l257 lab=rdb}
@@ -321,3 +321,31 @@ C {lab_pin.sym} 5620 -230 0 1 {name=l322 lab=VDD}
 C {lab_pin.sym} 5620 -200 0 1 {name=l323 lab=VDD}
 C {lab_pin.sym} 5620 -170 0 1 {name=l324 lab=vh}
 T {header, off with EN low: the vr units leak 22 nA each at fast and 85 C} 5600 -140 0 0 0.2 0.2 {}
+T {rail check: rail is high while VDD exceeds the midpoint of R by a PMOS threshold, 0.71 V at fast, 0.80 V at typical and 0.86 V at slow, so rdy falls on a sagging rail before the trigger loses its bias} 7000 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 100 0 0 {name=MV1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6980 100 0 0 {name=l401 lab=r2}
+C {lab_pin.sym} 7020 70 0 1 {name=l402 lab=VDD}
+C {lab_pin.sym} 7020 100 0 1 {name=l403 lab=VDD}
+C {lab_pin.sym} 7020 130 0 1 {name=l404 lab=rail}
+T {gate at VREF/2 from R; 1 um long against short-channel spread} 7000 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 400 0 0 {name=MV2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6980 400 0 0 {name=l405 lab=nb}
+C {lab_pin.sym} 7020 370 0 1 {name=l406 lab=rail}
+C {lab_pin.sym} 7020 400 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 7020 430 0 1 {name=l408 lab=VSS}
+T {sink, Iq/4 from nb like MC5} 7000 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 100 0 0 {name=MR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7380 100 0 0 {name=l409 lab=rail}
+C {lab_pin.sym} 7420 70 0 1 {name=l410 lab=VDD}
+C {lab_pin.sym} 7420 100 0 1 {name=l411 lab=VDD}
+C {lab_pin.sym} 7420 130 0 1 {name=l412 lab=rdb}
+T {NAND input, as MR1} 7400 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 400 0 0 {name=MR6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7380 400 0 0 {name=l413 lab=rail}
+C {lab_pin.sym} 7420 370 0 1 {name=l414 lab=rq}
+C {lab_pin.sym} 7420 400 0 1 {name=l415 lab=VSS}
+C {lab_pin.sym} 7420 430 0 1 {name=l416 lab=VSS}
+T {NAND input, minimum size} 7400 460 0 0 0.2 0.2 {}
+C {capa.sym} 3800 800 0 0 {name=Cw11 m=1 value=2f}
+C {lab_pin.sym} 3800 770 0 0 {name=l417 lab=rail}
+C {lab_pin.sym} 3800 830 0 0 {name=l418 lab=VSS}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Output buffer: static CMOS NAND gate and inverter chain (taper 3)} 0 -260 0 0 0.4 0.4 {}
-T {Gated by the enable latch, transparent only while trip and CLK are low, so a phase in progress finishes and CLK is held low while the oscillator is off} 0 -220 0 0 0.3 0.3 {}
+T {Gated by enl and run, which the latches change only while trip and CLK are low, so a phase in progress finishes and CLK is held low while the oscillator is off} 0 -220 0 0 0.3 0.3 {}
+T {The run latch releases the trigger only 22 to 27 ns after enl and rdy are both high, and a CLK phase is ended once rdy has been low for 17 to 51 ns, so no phase is shorter than a quarter period} 0 -190 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -140 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -120 0 0 {name=p3 lab=trip}
@@ -21,7 +22,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 0 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 30 0 1 {name=l4 lab=nd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l5 lab=enl}
+C {lab_pin.sym} 180 0 0 0 {name=l5 lab=run}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 220 30 0 1 {name=l8 lab=nd}
@@ -30,12 +31,12 @@ C {lab_pin.sym} 80 100 0 0 {name=l9 lab=upd}
 C {lab_pin.sym} 120 70 0 1 {name=l10 lab=nd}
 C {lab_pin.sym} 120 100 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 130 0 1 {name=l12 lab=ns}
-T {series NMOS pair; its weaker pull-down is made up by the inverters} 260 100 0 0 0.25 0.25 {}
+T {series NMOS stack; its weaker pull-down is made up by the inverters} 260 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 100 0 0 {name=l13 lab=enl}
+C {lab_pin.sym} 180 100 0 0 {name=l13 lab=run}
 C {lab_pin.sym} 220 70 0 1 {name=l14 lab=ns}
 C {lab_pin.sym} 220 100 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 220 130 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 220 130 0 1 {name=l16 lab=ns2}
 T {first inverter, 3x the NAND} 400 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l17 lab=nd}
@@ -91,24 +92,24 @@ C {lab_pin.sym} -20 800 0 0 {name=l105 lab=trip}
 C {lab_pin.sym} 20 770 0 1 {name=l106 lab=tb}
 C {lab_pin.sym} 20 800 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 20 830 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MD3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MD3 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=l109 lab=tb}
 C {lab_pin.sym} 320 570 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 320 600 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 320 630 0 1 {name=l112 lab=td1}
-T {long, about 0.2 ns} 300 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MD4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5 um long, so that run has settled after a race at the latches before upd arrives} 300 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MD4 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 800 0 0 {name=l113 lab=tb}
 C {lab_pin.sym} 320 770 0 1 {name=l114 lab=td1}
 C {lab_pin.sym} 320 800 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 320 830 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MD5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MD5 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l117 lab=td1}
 C {lab_pin.sym} 620 570 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 620 600 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 620 630 0 1 {name=l120 lab=td2}
-T {long, about 0.2 ns} 600 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MD6 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5 um long, as MD3} 600 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MD6 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 800 0 0 {name=l121 lab=td1}
 C {lab_pin.sym} 620 770 0 1 {name=l122 lab=td2}
 C {lab_pin.sym} 620 800 0 1 {name=l123 lab=VSS}
@@ -234,7 +235,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 2300 0 0 {name=MH4 l=0.13u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 280 2300 0 0 {name=l209 lab=geb}
 C {lab_pin.sym} 320 2270 0 1 {name=l210 lab=hs}
 C {lab_pin.sym} 320 2300 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 320 2330 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 320 2330 0 1 {name=l212 lab=hs2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MH5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 2100 0 0 {name=l213 lab=gr}
 C {lab_pin.sym} 620 2070 0 1 {name=l214 lab=VDD}
@@ -246,7 +247,7 @@ C {lab_pin.sym} 580 2300 0 0 {name=l217 lab=gr}
 C {lab_pin.sym} 620 2270 0 1 {name=l218 lab=grb}
 C {lab_pin.sym} 620 2300 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 620 2330 0 1 {name=l220 lab=VSS}
-T {run latch input: dr = NAND(enl, rdy)} 0 2560 0 0 0.25 0.25 {}
+T {run latch input: dr = NAND(enl, rdy), quick to rise and slow to fall} 0 2560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2600 0 0 {name=l221 lab=enl}
 C {lab_pin.sym} 20 2570 0 1 {name=l222 lab=VDD}
@@ -263,23 +264,24 @@ C {lab_pin.sym} -20 2800 0 0 {name=l229 lab=enl}
 C {lab_pin.sym} 20 2770 0 1 {name=l230 lab=dr}
 C {lab_pin.sym} 20 2800 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 20 2830 0 1 {name=l232 lab=ks}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=MK4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=MK4 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long and narrow: with CK, dr falls 22 to 27 ns after enl and rdy are both high, so a restart never follows a CLK fall within a quarter period} 300 2860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 2800 0 0 {name=l233 lab=rdy}
 C {lab_pin.sym} 320 2770 0 1 {name=l234 lab=ks}
 C {lab_pin.sym} 320 2800 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 320 2830 0 1 {name=l236 lab=VSS}
-T {run latch: x2 follows dr while gr is high and holds while it is low; run = NOT x2} 0 3060 0 0 0.25 0.25 {}
+T {run latch: x2 follows drs (dr squared by two inverters) while gr is high and holds while it is low; run = NOT x2} 0 3060 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MM1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 3300 0 0 {name=l237 lab=gr}
 C {lab_pin.sym} 20 3270 0 1 {name=l238 lab=x2}
 C {lab_pin.sym} 20 3300 0 1 {name=l239 lab=VSS}
-C {lab_pin.sym} 20 3330 0 1 {name=l240 lab=dr}
+C {lab_pin.sym} 20 3330 0 1 {name=l240 lab=drs}
 T {transmission gate} 0 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3100 0 0 {name=MM2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 3100 0 0 {name=l241 lab=grb}
 C {lab_pin.sym} 20 3070 0 1 {name=l242 lab=x2}
 C {lab_pin.sym} 20 3100 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 20 3130 0 1 {name=l244 lab=dr}
+C {lab_pin.sym} 20 3130 0 1 {name=l244 lab=drs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3100 0 0 {name=MM3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3100 0 0 {name=l245 lab=x2}
 C {lab_pin.sym} 320 3070 0 1 {name=l246 lab=VDD}
@@ -351,3 +353,98 @@ C {lab_pin.sym} 2100 310 0 0 {name=l292 lab=VSS}
 C {capa.sym} 2200 280 0 0 {name=Cw12 m=1 value=2f}
 C {lab_pin.sym} 2200 250 0 0 {name=l293 lab=dr}
 C {lab_pin.sym} 2200 310 0 0 {name=l294 lab=VSS}
+T {run latch gate, third input: rt low opens the latch, so run falls and the trigger returns to rest} 600 3600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3700 0 0 {name=MH7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 3700 0 0 {name=l309 lab=rt}
+C {lab_pin.sym} 620 3670 0 1 {name=l310 lab=VDD}
+C {lab_pin.sym} 620 3700 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 620 3730 0 1 {name=l312 lab=gr}
+T {same as the other gr inputs} 600 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MH8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3900 0 0 {name=l313 lab=rt}
+C {lab_pin.sym} 620 3870 0 1 {name=l314 lab=hs2}
+C {lab_pin.sym} 620 3900 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 620 3930 0 1 {name=l316 lab=VSS}
+T {restart delay capacitor on dr, about 50 fF} 1100 3600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3700 0 0 {name=CK l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 3700 0 0 {name=l317 lab=dr}
+C {lab_pin.sym} 1120 3670 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 1120 3700 0 1 {name=l319 lab=VSS}
+C {lab_pin.sym} 1120 3730 0 1 {name=l320 lab=VSS}
+T {ready time-out: rt follows rdy up at once and down 17 ns (fast, 1.32 V) to 51 ns (slow, 0.8 V) later} 0 4160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4200 0 0 {name=l321 lab=rdy}
+C {lab_pin.sym} 20 4170 0 1 {name=l322 lab=VDD}
+C {lab_pin.sym} 20 4200 0 1 {name=l323 lab=VDD}
+C {lab_pin.sym} 20 4230 0 1 {name=l324 lab=rn}
+T {inverter} 0 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=MT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4400 0 0 {name=l325 lab=rdy}
+C {lab_pin.sym} 20 4370 0 1 {name=l326 lab=rn}
+C {lab_pin.sym} 20 4400 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 20 4430 0 1 {name=l328 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4200 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4200 0 0 {name=l329 lab=rn}
+C {lab_pin.sym} 320 4170 0 1 {name=l330 lab=VDD}
+C {lab_pin.sym} 320 4200 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 320 4230 0 1 {name=l332 lab=rt}
+T {charges rt within 1 ns} 300 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4400 0 0 {name=MT4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4400 0 0 {name=l333 lab=rn}
+C {lab_pin.sym} 320 4370 0 1 {name=l334 lab=rt}
+C {lab_pin.sym} 320 4400 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 320 4430 0 1 {name=l336 lab=rs}
+T {switch, wide enough that RT sets the delay on a low rail} 300 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 4400 0 0 {name=RT w=0.5u l=45u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 4370 0 0 {name=l337 lab=rs}
+C {lab_pin.sym} 600 4430 0 0 {name=l338 lab=VSS}
+T {about 130 kohm; rhigh for density, its spread only moves the delay} 640 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4400 0 0 {name=CT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 4400 0 0 {name=l339 lab=rt}
+C {lab_pin.sym} 920 4370 0 1 {name=l340 lab=VSS}
+C {lab_pin.sym} 920 4400 0 1 {name=l341 lab=VSS}
+C {lab_pin.sym} 920 4430 0 1 {name=l342 lab=VSS}
+T {gate capacitor, about 0.2 pF} 900 4460 0 0 0.2 0.2 {}
+C {capa.sym} 2300 280 0 0 {name=Cw13 m=1 value=2f}
+C {lab_pin.sym} 2300 250 0 0 {name=l343 lab=rt}
+C {lab_pin.sym} 2300 310 0 0 {name=l344 lab=VSS}
+T {CLK gate, third input: enl settles before upd arrives, run a little later} 100 3600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3700 0 0 {name=M2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 3700 0 0 {name=l351 lab=enl}
+C {lab_pin.sym} 120 3670 0 1 {name=l352 lab=VDD}
+C {lab_pin.sym} 120 3700 0 1 {name=l353 lab=VDD}
+C {lab_pin.sym} 120 3730 0 1 {name=l354 lab=nd}
+T {same as the other NAND inputs} 100 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3900 0 0 {name=M4B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 3900 0 0 {name=l355 lab=enl}
+C {lab_pin.sym} 120 3870 0 1 {name=l356 lab=ns2}
+C {lab_pin.sym} 120 3900 0 1 {name=l357 lab=VSS}
+C {lab_pin.sym} 120 3930 0 1 {name=l358 lab=VSS}
+T {ramp hold: on a supply ramp the displacement currents swamp the leakage of the chain below about 0.55 V, and this capacitor holds n1 at VSS, so n2 follows VDD and CLK stays low} 1100 4160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 4300 0 0 {name=CN1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 4270 0 0 {name=l361 lab=n1}
+C {lab_pin.sym} 1100 4330 0 0 {name=l362 lab=VSS}
+T {about 75 fF: half as much left CLK at 22 mV at VDD = 0.5 V (slow)} 1140 4300 0 0 0.2 0.2 {}
+T {dr squared: two inverters, so that x2 crosses in a fraction of a ns and the latch never closes on a level in between} 1400 3600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3700 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 3700 0 0 {name=l371 lab=dr}
+C {lab_pin.sym} 1420 3670 0 1 {name=l372 lab=VDD}
+C {lab_pin.sym} 1420 3700 0 1 {name=l373 lab=VDD}
+C {lab_pin.sym} 1420 3730 0 1 {name=l374 lab=drb}
+T {minimum size} 1400 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3900 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3900 0 0 {name=l375 lab=dr}
+C {lab_pin.sym} 1420 3870 0 1 {name=l376 lab=drb}
+C {lab_pin.sym} 1420 3900 0 1 {name=l377 lab=VSS}
+C {lab_pin.sym} 1420 3930 0 1 {name=l378 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 3700 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 3700 0 0 {name=l379 lab=drb}
+C {lab_pin.sym} 1720 3670 0 1 {name=l380 lab=VDD}
+C {lab_pin.sym} 1720 3700 0 1 {name=l381 lab=VDD}
+C {lab_pin.sym} 1720 3730 0 1 {name=l382 lab=drs}
+T {drives the latch's transmission gate} 1700 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3900 0 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 3900 0 0 {name=l383 lab=drb}
+C {lab_pin.sym} 1720 3870 0 1 {name=l384 lab=drs}
+C {lab_pin.sym} 1720 3900 0 1 {name=l385 lab=VSS}
+C {lab_pin.sym} 1720 3930 0 1 {name=l386 lab=VSS}

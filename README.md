@@ -24,11 +24,11 @@ stays at 50 % at every code.
 
 | Block | View | Topology |
 |---|---|---|
-| ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across 4 rppd units, start-up branch, power-down |
+| ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across 4 rppd units, start-up branch, ready comparator with a rail check, power-down |
 | ilorel_trim_dac | xschem | 7-bit binary-weighted PMOS current steering on a buffered gate line with an enable boost, regulated-cascode output mirrors |
 | ilorel_schmitt | xschem | flipped-voltage-follower input holding Vx, cascoded copy of the shunt current, I1 and switched I0, transimpedance comparator |
 | ilorel_tcap | xschem | four cap_cmim units, steered Ic source and Id sink with dump loads, EN reset |
-| ilorel_outbuf | xschem | EN-gated NAND and inverter chain |
+| ilorel_outbuf | xschem | enable and run latches, restart delay and ready time-out, gated NAND and inverter chain |
 | ilorel | SPICE | top level, spice/ilorel.spice |
 
 ## Ports
@@ -73,9 +73,9 @@ signoff/pending.
 | input_pm | at least 45 deg | | 70.4 | | input_loop |
 | startup_settle (project) | at most 1 % | | 0.0029 to 0.0091 | | startup_settle |
 | schmitt_delay_change (project) | at most 0.16 ns | 1.06 (missed) | | | schmitt, before the DAC's complement-path change |
-| clean_clock_phase (project) | at least 12.5 ns | 9.49 (missed) | 29.64 | 1.08 (missed) | clean_clock |
-| clean_clock_off (project) | within 60 mV | 649 (missed) | 156 (missed) | 0.06 | clean_clock |
-| clean_clock_partial (project) | none | 0 | 1 (missed) | 0 | clean_clock |
+| clean_clock_phase (project) | at least 12.5 ns | 21.26 | 28.99 | 19.12 | clean_clock, with the restart delay, time-out and rail check |
+| clean_clock_off (project) | within 60 mV | 635.5 (missed) | 0.11 | 0.06 | clean_clock, same circuit |
+| clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same circuit |
 | dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.0 | 84.2, 55.8 | 86.0, 57.2 | dac_line_loop, dac_reg_loop, before the DAC's complement-path change |
 | dac_supply (project) | at most 20 uA | 17.15 | | | dac_settle, before the DAC's complement-path change |
 | bias_pm, bias_pm_mc | at least 45 deg | 66.1 | 63.9; 16 samples 62.97 to 64.19 | 70.1 | bias_loop, with the ready comparator and the first DAC |
