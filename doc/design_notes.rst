@@ -467,6 +467,21 @@ Ready comparator blind to the rail
    in the clean clock bench rdy fell at 0.71 V at typical and 0.73 V at slow, lower because vr
    had already begun to drop. It adds about 0.6 uA.
 
+CLK high on the 0.6 V rail at typical
+   With the restart delay, the squaring of dr, the time-out and the rail check, the clean clock
+   rows are met at slow and fast, but at typical CLK was still high at 12.474 us, on the flat
+   0.6 V part of the sag, 76 ns after the rail passed 0.65 V (635.5 mV, clean_clock, typ). In a
+   run of this circuit without the ramp hold and the squaring inverters, the phase in progress at
+   the sag finished by itself at 12.377 us, so the time-out was not reached. The time-out runs on
+   the sagging rail: its switch MT4 is driven by rn at the rail, and the run latch gate needs rt
+   well below half the rail. Driving the time-out and the gate of gr alone on a fixed rail with
+   rdy stepped low, gr's complement fell 46 ns after rdy at 0.7 V and 59 ns at 0.6 V at typical,
+   against 23 and 26 ns at fast and 79 and 103 ns at slow. A time-out that is at least a quarter
+   period at fast and ends a phase within 50 ns on a 0.6 V rail at typical and slow is not found
+   yet: the ratio of four between the corners leaves no RC that does both, and a rail check at a
+   higher level (the gate at the upper tap of R, 0.94 V at typical with vr at VREF) would start
+   the time-out earlier but leaves 80 mV at slow on a 1.08 V rail. Not mended.
+
 Trim point found no operating point with EN high
    With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
    found no operating point at code 64 with EN high (gmin and source stepping failed, first at

@@ -57,10 +57,10 @@ signoff/pending.
 | Row | Limit | typ | slow | fast | Bench and run |
 |---|---|---|---|---|---|
 | osc_typ: code 64 | 19 to 21 MHz | 19.35 | | | osc |
-| osc: code 64 | 15 to 26 MHz | 19.35 | 14.63 (missed) | 21.70 | osc |
-| duty (codes 64 and 8) | 45 to 55 % | 49.53 to 49.59 | 49.42 to 49.55 | 48.73 to 48.80 | osc |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0017 to 0.0026 | 0.0012 to 0.0034 | 0.0020 to 0.0048 | osc |
-| supply_current | at most 200 uA | 175.1 | | | osc |
+| osc: code 64 | 15 to 26 MHz | 19.35 | 14.62 (missed) | 21.70 | osc, with the clean-clock changes (typ and slow before the squaring of dr) |
+| duty (codes 64 and 8) | 45 to 55 % | 48.56 to 48.77 | 48.61 to 48.62 | 47.84 to 48.06 | osc, same runs |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0026 to 0.0045 | 0.0013 to 0.0020 | 0.0013 to 0.0048 | osc, same runs |
+| supply_current | at most 200 uA | 178.0 | | | osc, same runs |
 | range_low: code 0 | at most 20 MHz | 15.89 | 12.99 | 19.46 | codes, CI run |
 | range_high: code 127 | at least 20 MHz | 23.42 | 19.03 (missed) | 28.71 | codes, CI run |
 | step | at most 0.4 % | 0.316 | 0.314 | 0.313 | codes, CI run |
@@ -69,9 +69,9 @@ signoff/pending.
 | step_mc: carries, 16 samples | at most 0.4 % | 0.292 to 0.359 | | | carries |
 | trim_error | within 0.5 % | +0.036 (code 75) | -5.1 at code 126 (missed) | +0.08 (code 9) | trim, CI run |
 | drift | within 2 % | -3.40 at 1.08 V and 0 C (missed; other points not reached) | | -0.44 at 1.08 V and 0 C, +1.21 at 1.2 V and 0 C | trim, CI run |
-| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup |
+| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup; 29 without mismatch with the clean-clock changes |
 | input_pm | at least 45 deg | | 70.4 | | input_loop |
-| startup_settle (project) | at most 1 % | | 0.0029 to 0.0091 | | startup_settle |
+| startup_settle (project) | at most 1 % | | 0.0006 to 0.0237 | | startup_settle, with the clean-clock changes |
 | schmitt_delay_change (project) | at most 0.16 ns | 1.06 (missed) | | | schmitt, before the DAC's complement-path change |
 | clean_clock_phase (project) | at least 12.5 ns | 21.26 | 28.99 | 19.12 | clean_clock, with the restart delay, time-out and rail check |
 | clean_clock_off (project) | within 60 mV | 635.5 (missed) | 0.11 | 0.06 | clean_clock, same circuit |
