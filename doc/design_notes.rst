@@ -365,7 +365,8 @@ Gate changed after trip had reached the NAND
    a scratch copy of the osc bench. EN edges within a fraction of a nanosecond of the trip edge
    have not been simulated. The clean clock bench (typ) gave no phase shorter than 21.98 ns with
    EN falling 2.8 to 53.0 ns after a rising CLK edge; the shortest phases come from the DAC's
-   boost after each restart, not from EN.
+   boost after each restart, not from EN. The two long inverters have since been lengthened (see Run settling
+   after the trip edge), and the new delay from trip to CLK has not been measured.
 
 CLK partway on a supply ramp below 0.45 V
    On a 1 us ramp with EN tied high, CLK rose to 135 mV at VDD = 0.39 V (clean_clock, typ). Below
@@ -470,17 +471,19 @@ Ready comparator blind to the rail
 CLK high on the 0.6 V rail at typical
    With the restart delay, the squaring of dr, the time-out and the rail check, the clean clock
    rows are met at slow and fast, but at typical CLK was still high at 12.474 us, on the flat
-   0.6 V part of the sag, 76 ns after the rail passed 0.65 V (635.5 mV, clean_clock, typ). In a
-   run of this circuit without the ramp hold and the squaring inverters, the phase in progress at
-   the sag finished by itself at 12.377 us, so the time-out was not reached. The time-out runs on
-   the sagging rail: its switch MT4 is driven by rn at the rail, and the run latch gate needs rt
-   well below half the rail. Driving the time-out and the gate of gr alone on a fixed rail with
-   rdy stepped low, gr's complement fell 46 ns after rdy at 0.7 V and 59 ns at 0.6 V at typical,
+   0.6 V part of the sag, 76 ns after the rail passed 0.65 V (635.5 mV, clean_clock, typ). A
+   scratch copy of the bench with more nodes saved gave the same figure and showed the cause. A
+   charge phase began at 12.347 us with the rail at 0.96 V, vcap rose to 0.67 V and fell back as
+   the bias dropped out, and rdy fell at 12.393 us with the rail at 0.68 V. The time-out then ran
+   on the 0.6 V rail: rt fell slowly, since its switch MT4 is driven by rn at the rail, and gr
+   rose only once rt was near 0.2 V, at 12.466 us, 73 ns after rdy. Run fell at 12.471 us and
+   CLK at 12.476 us. Driving the time-out and the gate of gr alone on a fixed rail with rdy
+   stepped low, gr's complement fell 46 ns after rdy at 0.7 V and 59 ns at 0.6 V at typical,
    against 23 and 26 ns at fast and 79 and 103 ns at slow. A time-out that is at least a quarter
-   period at fast and ends a phase within 50 ns on a 0.6 V rail at typical and slow is not found
-   yet: the ratio of four between the corners leaves no RC that does both, and a rail check at a
-   higher level (the gate at the upper tap of R, 0.94 V at typical with vr at VREF) would start
-   the time-out earlier but leaves 80 mV at slow on a 1.08 V rail. Not mended.
+   period at fast and ends a phase within about 50 ns on a 0.6 V rail at typical and slow is not
+   found yet: the ratio of four between the corners leaves no RC that does both. A rail check at
+   a higher level (the gate at the upper tap of R, 0.94 V at typical with vr at VREF) would start
+   the time-out earlier but leaves only 80 mV at slow on a 1.08 V rail. Not mended.
 
 Trim point found no operating point with EN high
    With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
