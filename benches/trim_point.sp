@@ -42,12 +42,14 @@ cclk CLK 0 50f
 * report the temperature in use
 btemp temp_sense 0 v=temper
 
-* preset the capacitor to skip its first charge from 0 V
+* start from the operating point of the running macro (none after an enable start)
 @preset@
 
 .control
 set num_threads=1
 set numdgt=10
+* no transient fallback: an operating point that fails stops the run with an error
+optran 1 1 1 0 10u 0
 save CLK VDD vref_source temp_sense
 tran @step@ @stop@
 meas tran edge_first when v(CLK)=@threshold@ rise=@first_edge@ from=@measure_from@

@@ -417,8 +417,17 @@ Trim point found no operating point with EN high
    75 at 1.08 V and 0 C and at 1.2 V and 0 C; at slow, codes 112 and 120), and each such point
    first runs the simulator's transient fallback to the end before the bench starts it again
    from another code: 470 to 930 s of CPU for one point against about 50 s for a plain start (CI
-   run of this release). The trim bench is therefore given 100 minutes a corner. A start that
-   resolves the latches, the ready comparator and the DAC's line without that fallback is open.
+   run of this release). The trim bench is therefore given 100 minutes a corner.
+   Fixed by starting each point from the operating point of the running macro
+   (benches/running_start.spice): besides the capacitor at 0.8 V, the enable latch (enl, x1, q1b),
+   the run latch (run, x2, q2) and the ready comparator (rdy, rdb) are preset to the levels they
+   hold while the macro runs, and the template turns the transient fallback off
+   (optran 1 1 1 0 10u 0), so an operating point that still fails costs about 5 s and is logged
+   as an error before the bench tries the next start. Code 75 at 1.08 V and 0 C (typ) now finds
+   its operating point by gmin stepping in 61 s of CPU and reads 19.32646 MHz, 0.0010 % from a
+   start from code 0 and 0.0013 % from a start with EN low measured from 3 us (337 s of CPU);
+   where the plain start converged before, the preset start reads the same to ten digits (code 64
+   at typ, 19.350025 MHz). Both in plain ngspice on the trim bench's deck, schematic, typ.
 
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ

@@ -143,10 +143,10 @@ def share_pct(frequency: float, trimmed: float) -> float:
     return (frequency / trimmed - 1) * 100
 
 
-def run(corner: trim_bench.Corner, template: Path, top: Path) -> list:
+def run(corner: trim_bench.Corner, template: Path, top: Path, preset: Path = PROJECT / trim_bench.RUNNING_START) -> list:
     netlist_text = corner.netlist.read_text()
     top_text = top.read_text()
-    base = trim_bench.PointRunner(corner, template, top)
+    base = trim_bench.PointRunner(corner, template, top, preset)
     print(f"shares: corner {corner.name}, process {corner.process}", flush=True)
 
     # trim as the trim bench does
@@ -168,7 +168,7 @@ def run(corner: trim_bench.Corner, template: Path, top: Path) -> list:
             netlist = folder / "cells.spice"
             netlist.write_text(heat(netlist_text, group, temp - TRIM_TEMP))
             heated = dataclasses.replace(corner, folder=folder, netlist=netlist)
-            runner = trim_bench.PointRunner(heated, template, top)
+            runner = trim_bench.PointRunner(heated, template, top, preset)
             share = share_pct(runner.frequency(code, TRIM_VDD, TRIM_TEMP), trimmed)
             added += share
             lines.append(spice_run.format_figure(f"{point}_temp_{group}_pct", share))
@@ -180,7 +180,7 @@ def run(corner: trim_bench.Corner, template: Path, top: Path) -> list:
             folder.mkdir(exist_ok=True)
             split = folder / "ilorel.spice"
             split.write_text(f".param vdd_group={vdd:g}\n" + split_supply(top_text, instance))
-            runner = trim_bench.PointRunner(dataclasses.replace(corner, folder=folder), template, split)
+            runner = trim_bench.PointRunner(dataclasses.replace(corner, folder=folder), template, split, preset)
             share = share_pct(runner.frequency(code, TRIM_VDD, TRIM_TEMP), trimmed)
             added += share
             lines.append(spice_run.format_figure(f"{point}_supply_{instance}_pct", share))

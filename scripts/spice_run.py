@@ -23,6 +23,8 @@ FAILURE_PATTERNS = [
     re.compile(r"unable to (open input file|find definition of model)", re.IGNORECASE),
     re.compile(r"could not find include file", re.IGNORECASE),
     re.compile(r"too (few|many) parameters for subcircuit", re.IGNORECASE),
+    # a preset on a node that is not there is only a warning, and the point starts unpreset
+    re.compile(r"IC on non-existent node", re.IGNORECASE),
 ]
 
 

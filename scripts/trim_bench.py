@@ -30,10 +30,14 @@ STOP_S = 0.6e-6
 LONG_STOP_S = 1.2e-6
 SHORT_RUN = re.compile(r"measure\s+edge_last\s+when\(WHEN\)\s*:\s*out of interval", re.IGNORECASE)
 
-# The operating point with EN high diverges at some codes. Such a point starts from the
-# operating point of another code and steps the trim inputs to its own code at 1 ns, as
-# the trim logic does; at 20.29 MHz this read 0.007 % from a plain start. It is measured
-# from 0.75 us after the step, as long as the codes bench waits after its largest jump.
+# A point starts with EN high from the operating point of the running macro
+# (benches/running_start.spice): the capacitor is preset above the upper threshold, so the
+# trigger starts in its discharge phase, and the enable and run latches and the ready
+# comparator are preset to the levels they hold while running, so the operating point has one
+# solution. ngspice's transient fallback is turned off in the template, so an operating point
+# that fails costs seconds and says so. Such a point is tried again from the operating point of
+# another code, whose trim inputs step to its own code at 1 ns as the trim logic does; it is
+# measured from 0.75 us after the step, as long as the codes bench waits after its largest jump.
 START_CODES = (64, 0, 127)
 CODE_STEP_WAIT_S = 0.75e-6
 CODE_STEP_EDGES = 6
@@ -45,9 +49,8 @@ ENABLE_MEASURE_FROM_S = 3.0e-6
 ENABLE_STOP_S = 3.4e-6
 OP_FAILED = re.compile(r"transient op started|operating point could not be simulated", re.IGNORECASE)
 
-# The capacitor starts above the upper threshold, so the trigger starts in its discharge phase,
-# where the enable latch is open and the operating point has one solution.
-PRESET = ".ic v(xosc.vcap)=0.8"
+# preset of the running macro, shared with the deck benches that start with EN high
+RUNNING_START = Path("benches/running_start.spice")
 
 # Against a 5 ps step, the oscillator reads 0.2 % fast at 100 ps, 0.1 % at 50 ps and
 # 0.02 % at 20 ps, where a point costs twice the CPU time of 50 ps.
@@ -123,8 +126,11 @@ def render(template: str, fields: dict) -> str:
 
 
 def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, temp: float,
-               stop_s: float = STOP_S, start=None) -> str:
-    """Deck of one point; start is None, another code, or ENABLE_START."""
+               stop_s: float = STOP_S, start=None, preset: Path = PROJECT / RUNNING_START) -> str:
+    """Deck of one point; start is None, another code, or ENABLE_START.
+
+    Every start but the enable start includes preset, the operating point of the running macro.
+    """
     enable_start = start == ENABLE_START
     start_code = start if isinstance(start, int) else None
     measure_from, first_edge, last_edge = 0.0, FIRST_EDGE, LAST_EDGE
@@ -147,7 +153,7 @@ def point_deck(template: str, corner: Corner, top: Path, code: int, vdd: float, 
         "measure_from": f"{measure_from:g}",
         "first_edge": first_edge,
         "last_edge": last_edge,
-        "preset": "* none after an enable start" if enable_start else PRESET,
+        "preset": "* none after an enable start" if enable_start else f".include {preset.resolve()}",
     }
     for bit, level in enumerate(code_levels(code)):
         fields[f"t{bit}"] = level
@@ -198,10 +204,12 @@ def error_pct(frequency: float, target: float = TARGET_HZ) -> float:
 class PointRunner:
     """Simulates settled points one after another and remembers each result."""
 
-    def __init__(self, corner: Corner, template: Path, top: Path):
-        if not top.is_file():
-            raise BenchError(f"top level not found: {top}")
+    def __init__(self, corner: Corner, template: Path, top: Path, preset: Path = PROJECT / RUNNING_START):
+        for path in (top, preset):
+            if not path.is_file():
+                raise BenchError(f"not found: {path}")
         self.corner = corner
+        self.preset = preset
         self.template = template.read_text()
         self.top = top
         self.results = {}
@@ -227,7 +235,8 @@ class PointRunner:
         cpu_s = 0.0
         stop_s = STOP_S
         while True:
-            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s, starts[0]))
+            deck.write_text(point_deck(self.template, self.corner, self.top, code, vdd, temp, stop_s, starts[0],
+                                       self.preset))
             run = spice_run.run_ngspice(deck, log, check=False)
             cpu_s += run.cpu_s
             if OP_FAILED.search(run.log) and len(starts) > 1:
@@ -249,9 +258,9 @@ class PointRunner:
         return frequency
 
 
-def run(corner: Corner, template: Path, top: Path) -> list:
+def run(corner: Corner, template: Path, top: Path, preset: Path = PROJECT / RUNNING_START) -> list:
     """Trim at the corner's supply and temperature, then drift; returns figure lines."""
-    runner = PointRunner(corner, template, top)
+    runner = PointRunner(corner, template, top, preset)
     print(f"trim: corner {corner.name}, process {corner.process}, seed {corner.seed or 'none'},"
           f" trimmed at {corner.vdd:g} V and {corner.temp:g} C", flush=True)
 
@@ -282,7 +291,7 @@ def command(label: str, about: str, run_corner, errors: tuple, argv=None) -> int
     options = parser.parse_args(argv)
     try:
         corner = corner_from(os.environ)
-        lines = run_corner(corner, options.root / TEMPLATE, options.root / TOP_LEVEL)
+        lines = run_corner(corner, options.root / TEMPLATE, options.root / TOP_LEVEL, options.root / RUNNING_START)
     except (BenchError, spice_run.SpiceError, spice_run.FigureError, ValueError, OSError) + errors as error:
         print(f"{label}: FAILED: {error}", file=sys.stderr, flush=True)
         return 1

@@ -82,6 +82,14 @@ def test_known_pulse_frequency(tmp_path):
     assert run.cpu_s >= 0
 
 
+def test_preset_on_a_missing_node_raises(tmp_path):
+    deck = tmp_path / "preset.sp"
+    deck.write_text("preset on a missing node\nv1 a 0 1\nr1 a 0 1k\n.ic v(b)=1\n"
+                    ".control\noptran 1 1 1 0 10u 0\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="IC on non-existent node"):
+        spice_run.run_ngspice(deck, tmp_path / "preset.log")
+
+
 def test_failed_measure_raises_although_ngspice_exits_zero(tmp_path):
     deck = pulse_deck(tmp_path / "short.sp", "100n", [
         "meas tran rise_last when v(a)=0.5 rise=6"])

@@ -51,6 +51,35 @@ def test_deck_fills_every_field(tmp_path, cases):
     assert "vt0 t0_source 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd})\n" in deck
     assert "vt1 t1_source 0 pwl(0 0 1n 0 1.1n 0)\n" in deck
     assert "when v(CLK)=0.54 rise=5" in deck
+    assert f".include {(trim_bench.PROJECT / trim_bench.RUNNING_START).resolve()}\n" in deck
+    assert "optran 1 1 1 0 10u 0\ntran 5e-11 6e-07\n" in deck.replace("save CLK VDD vref_source temp_sense\n", "")
+
+
+def test_running_preset_holds_the_latches_and_the_comparator():
+    text = (trim_bench.PROJECT / trim_bench.RUNNING_START).read_text()
+    presets = dict(pair.split("=") for line in text.splitlines() if line.startswith(".ic")
+                   for pair in line.split()[1:])
+    assert presets == {"v(xosc.vcap)": "0.8",
+                       "v(xosc.enl)": "{vdd}", "v(xosc.xoutbuf.x1)": "{vdd}", "v(xosc.xoutbuf.q1b)": "0",
+                       "v(xosc.run)": "{vdd}", "v(xosc.xoutbuf.x2)": "0", "v(xosc.xoutbuf.q2)": "{vdd}",
+                       "v(xosc.rdy)": "{vdd}", "v(xosc.xbias.rdb)": "0"}
+
+
+def test_preset_file_must_exist(tmp_path, cases):
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    with pytest.raises(BenchError, match="not found"):
+        trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice", tmp_path / "no_preset.spice")
+
+
+def test_preset_on_a_top_level_without_its_nodes_fails(tmp_path, cases):
+    top = tmp_path / "bare_top.spice"
+    top.write_text("* stand-in without the preset nodes\n.subckt ilorel VDD VSS VREF EN T0 T1 T2 T3 T4 T5 T6 CLK\n"
+                   "vclk CLK VSS pulse(0 {vdd} 10n 1n 1n 30n 70n)\nrcap vcap VSS 1k\n.ends\n")
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, top)
+    with pytest.raises(spice_run.SpiceError):
+        runner.frequency(64, 1.2, 27.0)
+    assert "IC on non-existent node - xosc.enl" in (tmp_path / "point_code64_1p20v_27c.log").read_text()
 
 
 def test_unfilled_field_is_refused():
@@ -164,6 +193,18 @@ def test_point_without_operating_point_starts_from_another_code(tmp_path, cases,
     assert "vt6 t6_source 0 pwl(0 0 1n 0 1.1n {vdd})" in decks[2]
     assert runner.cpu_s == [3.0]
     assert "started from code 0, 3.0 s of CPU" in capsys.readouterr().out
+
+
+def test_failed_operating_point_without_fallback_starts_from_another_code(tmp_path, cases, monkeypatch, capsys):
+    failed = (cases / "point_op_failed_fast.log").read_text()
+    assert "Transient op" not in failed
+    good = (cases / "point_ok.log").read_text()
+    decks = canned_runs(monkeypatch, [failed, good])
+    corner = trim_bench.corner_from(environment(tmp_path, cases))
+    runner = trim_bench.PointRunner(corner, TEMPLATE, cases / "edges_top.spice")
+    assert runner.frequency(75, 1.2, 85.0) == 3.1219229547e7
+    assert len(decks) == 2
+    assert "started from code 64" in capsys.readouterr().out
 
 
 def test_nearest_plain_start_is_tried_first(tmp_path, cases, monkeypatch):

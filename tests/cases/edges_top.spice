@@ -22,4 +22,21 @@ vclk CLK VSS pwl(
 rcap vcap VSS 1k
 rpb pb VSS 1meg
 rnb nb VSS 1meg
+* nodes that the running preset sets, each on a resistor
+renl enl VSS 1meg
+rrun run VSS 1meg
+rrdy rdy VSS 1meg
+xoutbuf VSS stand_in_latches
+xbias VSS stand_in_comparator
+.ends
+
+.subckt stand_in_latches VSS
+rx1 x1 VSS 1meg
+rq1b q1b VSS 1meg
+rx2 x2 VSS 1meg
+rq2 q2 VSS 1meg
+.ends
+
+.subckt stand_in_comparator VSS
+rrdb rdb VSS 1meg
 .ends
