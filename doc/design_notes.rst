@@ -429,6 +429,16 @@ Trim point found no operating point with EN high
    where the plain start converged before, the preset start reads the same to ten digits (code 64
    at typ, 19.350025 MHz). Both in plain ngspice on the trim bench's deck, schematic, typ.
 
+Preset start reads high for its first periods
+   From the running preset at fast (1.2 V, 27 C, code 0, 0.1 ns step), four periods from the
+   fifth rising edge read 19.4672 MHz, from the ninth 19.4646 MHz and from the thirteenth on
+   19.4634 to 19.4638 MHz, the value that a start from EN low reads from 1.8 us on (19.4640 MHz
+   from 1.55 us, where the ends bench measured before). The preset holds the trigger still at the
+   operating point, and the bias and DAC lines then settle to the running average within about
+   0.5 us. The ends bench therefore measures from the ninth rising edge. The trim bench measures
+   rising edges 5 to 10, so its points may read about 0.01 % high at every condition alike; not
+   changed, and not measured at the other corners.
+
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
    took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
