@@ -428,6 +428,8 @@ Trim point found no operating point with EN high
    start from code 0 and 0.0013 % from a start with EN low measured from 3 us (337 s of CPU);
    where the plain start converged before, the preset start reads the same to ten digits (code 64
    at typ, 19.350025 MHz). Both in plain ngspice on the trim bench's deck, schematic, typ.
+   The whole trim bench then ran every point of typ, slow and fast from a plain start, 15 points a
+   corner at 60 to 65 s of CPU a point on average (signoff sim of the trim bench, schematic).
 
 Preset start reads high for its first periods
    From the running preset at fast (1.2 V, 27 C, code 0, 0.1 ns step), four periods from the

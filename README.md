@@ -87,21 +87,47 @@ flow_setup, flow_hold, flow_violations) have no figure and stand in signoff/pend
 
 ## CI time
 
-The costs below are core-seconds a run, read from the run folders of the CI run above (time from
-a run's deck to its last file) on 8 cores, for the benches that ran before it was stopped.
+The costs below are core-seconds a run (time from a run's deck to its last file). The column
+before is from the run folders of the CI run above on 8 cores, for the benches that ran before it
+was stopped. The column after is from `signoff sim` runs of the named bench on this release's
+circuit, one run at a time on a shared 8-core machine that other work kept loaded (load 8 to 11),
+so a run took longer there than in CI; where a bench changed, the old and the new deck were run
+on the same machine and samples, and the new cost below is the CI cost scaled by their ratio. The
+whole `signoff run` was not run after these changes.
 
-| Bench | Runs | Core-seconds a run | Core-minutes |
-|---|---|---|---|
-| trim | 3 corners, stopped after 10 to 13 points each | about 2,100 so far | 104 so far |
-| ends | 16 samples at fast, 16 at slow | 167 | 89 |
-| carries | 12 of 16 samples at typ | 207 | 41 |
-| codes | 3 corners | 728 | 36 |
+| Bench | Runs | Before: core-seconds a run | After: core-seconds a run | Core-minutes before | Core-minutes after |
+|---|---|---|---|---|---|
+| trim | 3 corners, 15 points each | about 2,100 so far (stopped after 10 to 13 points) | about 930 (CPU of its points) | 104 so far | 47 |
+| ends | 16 samples at fast, 16 at slow | 167 | about 120 | 89 | 64 |
+| carries | 16 samples at typ | 207 | about 175 | 55 | 47 |
+| codes | 3 corners | 728 | 728 (unchanged) | 36 | 36 |
 
-Those four benches alone took 271 core-minutes, above the 200 core-minutes aimed at
-(signoff/pending). The DAC's device count fell from 177 to 64, but the enable latch and the ready
-comparator added about 70 devices to every whole-macro simulation, and a trim point whose
-operating point fails costs 470 to 930 s of CPU against about 50 s (design notes, Enable and
-output). The trim bench is given 100 minutes a corner for that reason.
+Trim: each point now starts from the operating point of the running macro
+(benches/running_start.spice) with ngspice's transient fallback turned off, so every point of
+the three corners found its operating point at once (design notes, Enable and output). Each
+corner ran 15 points: typ at 59.9 s of CPU a point on average (976 s from deck to last file), slow
+at 64.6 s (1,045 s; code 64 there needs the 1.2 us rerun) and fast at 61.9 s (1,001 s); before, a
+point whose operating point failed cost 470 to 930 s. The corners still run one after another
+inside the bench, so its wall time is about 17 minutes a corner.
+
+Ends: each run now simulates code 0 and code 127 from that operating point, 1.2 us and 0.8 us,
+where it simulated 3.2 us from EN low. Four runs (2 samples at fast and at slow) took 906 s with
+the old deck and 653 s with the new one. Each code is measured after eight periods: after four,
+code 0 at fast read 0.017 % above its settled value. Both figures stay printed at both corners,
+since a deck bench cannot tell which corner's row reads it.
+
+Carries: the run now starts from that operating point at code 15, measured after eight periods,
+and steps to code 16 at 1 us in place of 2 us; the later codes keep their steps and waits. On
+sample 1 every code read within 0.002 % of the old deck and the largest step 0.3452 % against
+0.3458 %; on sample 2 within 0.001 %, and 0.3234 % against 0.3230 %. Two runs of the new deck
+took 422 and 437 s against 511 and 497 s for the old deck on the same machine.
+
+Codes, startup and the other benches are unchanged. These four benches come to about 194
+core-minutes after the changes, against 284 before with the trim bench only partly run (its
+stopped corners had spent 104 core-minutes on 10 to 13 of their 15 points). The rest of the run
+(startup with 16 samples, osc, clean_clock, startup_settle, the fault's osc run, and the block
+benches) was not timed here, so the whole run is still estimated above the 200 core-minutes
+aimed at (signoff/pending).
 
 ## Sign-off
 
