@@ -101,6 +101,7 @@ whole `signoff run` was not run after these changes.
 | ends | 16 samples at fast, 16 at slow | 167 | about 120 | 89 | 64 |
 | carries | 16 samples at typ | 207 | about 175 | 55 | 47 |
 | codes | 3 corners | 728 | 728 (unchanged) | 36 | 36 |
+| startup | 16 samples at slow | not read | about 125 (unchanged) | about 33 | about 33 |
 
 Trim: each point now starts from the operating point of the running macro
 (benches/running_start.spice) with ngspice's transient fallback turned off, so every point of
@@ -120,14 +121,18 @@ Carries: the run now starts from that operating point at code 15, measured after
 and steps to code 16 at 1 us in place of 2 us; the later codes keep their steps and waits. On
 sample 1 every code read within 0.002 % of the old deck and the largest step 0.3452 % against
 0.3458 %; on sample 2 within 0.001 %, and 0.3234 % against 0.3230 %. Two runs of the new deck
-took 422 and 437 s against 511 and 497 s for the old deck on the same machine.
+took 422 and 437 s against 511 and 497 s for the old deck on the same machine. At typ without
+mismatch, the new deck read codes 15 to 64 within 0.003 % of the codes bench.
 
-Codes, startup and the other benches are unchanged. These four benches come to about 194
-core-minutes after the changes, against 284 before with the trim bench only partly run (its
+Codes, startup and the other benches are unchanged. Stopping the start-up bench at 5.0 us in
+place of 5.5 us counted the same cycles on samples 1 and 2 (29 and 28) and saved about 6 % a run,
+but every run then ends on a failed measure; not kept. Samples 1 and 2 of the start-up bench took
+163 and 180 s here, about 125 s in CI at the ratio that the ends bench showed between this
+machine and CI (226 s against 167 s). The five benches of the table come to about 227
+core-minutes after the changes, against 317 before with the trim bench only partly run (its
 stopped corners had spent 104 core-minutes on 10 to 13 of their 15 points). The rest of the run
-(startup with 16 samples, osc, clean_clock, startup_settle, the fault's osc run, and the block
-benches) was not timed here, so the whole run is still estimated above the 200 core-minutes
-aimed at (signoff/pending).
+(osc, clean_clock, startup_settle, the fault's osc run, and the block benches) was not timed
+here, so the whole run is still above the 200 core-minutes aimed at (signoff/pending).
 
 ## Sign-off
 
