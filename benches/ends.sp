@@ -1,37 +1,27 @@
 * Ilorel trim range ends under mismatch
-* Two transients of one sample, code 0 and then code 127, each from the operating point of the
-* running macro with EN high and its code held (benches/running_start.spice); alterparam and reset
-* keep the sample's mismatch. Each code is measured over four periods from its ninth rising edge,
-* after eight periods to settle: at fast, code 0 read 0.003 % above its value 2.5 us after
-* enable, where the fifth edge read 0.017 % above it. The 0.1 ns step reads about 0.2 % fast.
+* One transient: EN rises at 10 ns and the bias and the DAC settle for 1.5 us at code 0, then
+* the code steps to 127 at 2.0 us. Each code is measured over four periods, code 0 from 1.55 us
+* and code 127 from 2.75 us. The 0.1 ns step reads about 0.2 % fast.
 .include benches/fixture.spice
-.include benches/code_dc.spice
-.include benches/running_start.spice
-.param code=0
 
-* supply and enable through their source impedance; EN is high from the start
+* supply and enable through their source impedance
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
-ven ensrc 0 {vdd}
+ven ensrc 0 pwl(0 0 10n 0 10.2n {vdd})
 ren ensrc en 1k
 
-.control
-optran 1 1 1 0 10u 0
-save v(clk)
+* code sequence
+.include benches/ends_bits.spice
 
-* code 0: its thirteenth rising edge comes by 1.05 us down to 12 MHz
-tran 0.1n 1.2u
-meas tran ta when v(clk)=0.6 rise=9
-meas tran tb when v(clk)=0.6 rise=13
+.control
+save v(clk)
+tran 0.1n 3.2u
+meas tran ta when v(clk)=0.6 rise=1 from=1.55u
+meas tran tb when v(clk)=0.6 rise=5 from=1.55u
 let f_low_mhz = 4e-6/(tb - ta)
 echo "f_low_mhz = $&f_low_mhz"
-
-* code 127: its thirteenth rising edge comes by 0.7 us down to 18 MHz
-alterparam code = 127
-reset
-tran 0.1n 0.8u
-meas tran tc when v(clk)=0.6 rise=9
-meas tran td when v(clk)=0.6 rise=13
+meas tran tc when v(clk)=0.6 rise=1 from=2.75u
+meas tran td when v(clk)=0.6 rise=5 from=2.75u
 let f_high_mhz = 4e-6/(td - tc)
 echo "f_high_mhz = $&f_high_mhz"
 .endc

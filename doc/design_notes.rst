@@ -435,11 +435,18 @@ Preset start reads high for its first periods
    From the running preset at fast (1.2 V, 27 C, code 0, 0.1 ns step), four periods from the
    fifth rising edge read 19.4672 MHz, from the ninth 19.4646 MHz and from the thirteenth on
    19.4634 to 19.4638 MHz, the value that a start from EN low reads from 1.8 us on (19.4640 MHz
-   from 1.55 us, where the ends bench measured before). The preset holds the trigger still at the
+   from 1.55 us, where the ends bench measures). The preset holds the trigger still at the
    operating point, and the bias and DAC lines then settle to the running average within about
-   0.5 us. The ends bench therefore measures from the ninth rising edge. The trim bench measures
-   rising edges 5 to 10, so its points may read about 0.01 % high at every condition alike; not
-   changed, and not measured at the other corners.
+   0.5 us. The carries bench therefore measures its first code from the ninth rising edge. The
+   trim bench measures rising edges 5 to 10, so its points may read about 0.01 % high at every
+   condition alike; not changed, and not measured at the other corners.
+
+Operating point at code 127 under mismatch at fast
+   An ends bench that ran code 0 and then code 127 each from the running preset (alterparam and
+   reset between them) found every operating point on the 16 samples at slow and read within
+   0.006 % of the old deck, but at fast the operating point of code 127 failed on samples 6 and
+   8 of the first 9, with the transient fallback off (signoff sim of the ends bench, schematic).
+   Not kept: the ends bench still starts from EN low. Not traced yet.
 
 Slower simulation
    The latches and the ready comparator add about 70 devices, and 1.5 us of the osc bench at typ
