@@ -98,7 +98,7 @@ whole `signoff run` was not run after these changes.
 | Bench | Runs | Before: core-seconds a run | After: core-seconds a run | Core-minutes before | Core-minutes after |
 |---|---|---|---|---|---|
 | trim | 3 corners, 15 points each | about 2,100 so far (stopped after 10 to 13 points) | about 930 (CPU of its points) | 104 so far | 47 |
-| ends | 16 samples at fast, 16 at slow | 167 | about 120 | 89 | 64 |
+| ends | 16 samples at fast, 16 at slow | 167 | 167 (unchanged) | 89 | 89 |
 | carries | 16 samples at typ | 207 | about 175 | 55 | 47 |
 | codes | 3 corners | 728 | 728 (unchanged) | 36 | 36 |
 | startup | 16 samples at slow | not read | about 125 (unchanged) | about 33 | about 33 |
@@ -111,24 +111,25 @@ at 64.6 s (1,045 s; code 64 there needs the 1.2 us rerun) and fast at 61.9 s (1,
 point whose operating point failed cost 470 to 930 s. The corners still run one after another
 inside the bench, so its wall time is about 17 minutes a corner.
 
-Ends: each run now simulates code 0 and code 127 from that operating point, 1.2 us and 0.8 us,
-where it simulated 3.2 us from EN low. Four runs (2 samples at fast and at slow) took 906 s with
-the old deck and 653 s with the new one. Each code is measured after eight periods: after four,
-code 0 at fast read 0.017 % above its settled value. Both figures stay printed at both corners,
-since a deck bench cannot tell which corner's row reads it.
+Ends: a deck that ran code 0 and code 127 each from that operating point (2.0 us in place of
+3.2 us) read within 0.006 % of the old deck on samples 1 and 2 at fast and slow, took 653 s
+against 906 s for those four runs, and found every operating point on the 16 samples at slow,
+but at fast the operating point of code 127 failed on samples 6 and 8, so it was not kept
+(design notes, Enable and output).
 
 Carries: the run now starts from that operating point at code 15, measured after eight periods,
 and steps to code 16 at 1 us in place of 2 us; the later codes keep their steps and waits. On
 sample 1 every code read within 0.002 % of the old deck and the largest step 0.3452 % against
 0.3458 %; on sample 2 within 0.001 %, and 0.3234 % against 0.3230 %. Two runs of the new deck
 took 422 and 437 s against 511 and 497 s for the old deck on the same machine. At typ without
-mismatch, the new deck read codes 15 to 64 within 0.003 % of the codes bench.
+mismatch, the new deck read codes 15 to 64 within 0.003 % of the codes bench. Its operating point
+at code 15 converged on all 16 samples (a 2 ns run of the same start, signoff sim).
 
 Codes, startup and the other benches are unchanged. Stopping the start-up bench at 5.0 us in
 place of 5.5 us counted the same cycles on samples 1 and 2 (29 and 28) and saved about 6 % a run,
 but every run then ends on a failed measure; not kept. Samples 1 and 2 of the start-up bench took
 163 and 180 s here, about 125 s in CI at the ratio that the ends bench showed between this
-machine and CI (226 s against 167 s). The five benches of the table come to about 227
+machine and CI (226 s against 167 s). The five benches of the table come to about 252
 core-minutes after the changes, against 317 before with the trim bench only partly run (its
 stopped corners had spent 104 core-minutes on 10 to 13 of their 15 points). The rest of the run
 (osc, clean_clock, startup_settle, the fault's osc run, and the block benches) was not timed
