@@ -536,6 +536,7 @@ Trim point found no operating point with EN high
    at typ, 19.350025 MHz). Both in plain ngspice on the trim bench's deck, schematic, typ.
    The whole trim bench then ran every point of typ, slow and fast from a plain start, 15 points a
    corner at 60 to 65 s of CPU a point on average (signoff sim of the trim bench, schematic).
+   Its limit went back from 100 to 45 minutes a corner, about 2.6 times a corner's wall time.
 
 Preset start reads high for its first periods
    From the running preset at fast (1.2 V, 27 C, code 0, 0.1 ns step), four periods from the

@@ -24,8 +24,8 @@ stays at 50 % at every code.
 
 | Block | View | Topology |
 |---|---|---|
-| ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across 4 rppd units, start-up branch, ready comparator with a rail check, power-down |
-| ilorel_trim_dac | xschem | 7-bit binary-weighted PMOS current steering on a buffered gate line with an enable boost, regulated-cascode output mirrors |
+| ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across four rppd and rhigh units, start-up branch, ready comparator with a rail check, power-down |
+| ilorel_trim_dac | xschem | 7-bit binary-weighted PMOS current steering between true and complement sums, gate line held by a class-AB loop, regulated cascode on id_add |
 | ilorel_schmitt | xschem | flipped-voltage-follower input holding Vx, cascoded copy of the shunt current, I1 and switched I0, transimpedance comparator |
 | ilorel_tcap | xschem | four cap_cmim units, steered Ic source and Id sink with dump loads, EN reset |
 | ilorel_outbuf | xschem | enable and run latches, restart delay and ready time-out, gated NAND and inverter chain |
@@ -45,8 +45,9 @@ stays at 50 % at every code.
 
 Every figure below is from the schematics with estimated wire loads: no layout is drawn yet, so
 no figure is from an extracted netlist. The range, carry and trim figures come from the whole
-`signoff run signoff/ilorel.toml` of a CI run on this release (2026-12-25), which was stopped once
-those benches had run (the trim bench part of the way through its drift points); the others come
+`signoff run signoff/ilorel.toml` of a CI run on the previous release (2026-12-25), which was
+stopped once those benches had run; the trim figures come from whole trim runs at each corner on
+this release; the others come
 from `signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs of the named bench on the same
 circuit, except where the last column says otherwise. Each run uses the row's own supply and
 temperature, and the mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V,
@@ -67,12 +68,12 @@ signoff/pending.
 | range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.81 to 19.82 | ends |
 | range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.49 to 19.54 (missed) | | ends, CI run |
 | step_mc: carries, 16 samples | at most 0.4 % | 0.292 to 0.359 | | | carries |
-| trim_error | within 0.5 % | +0.036 (code 75) | -5.1 at code 126 (missed) | +0.08 (code 9) | trim, CI run |
-| drift | within 2 % | -3.40 at 1.08 V and 0 C (missed; other points not reached) | | -0.44 at 1.08 V and 0 C, +1.21 at 1.2 V and 0 C | trim, CI run |
+| trim_error | within 0.5 % | +0.036 (code 75) | -4.84 at code 127 (missed) | +0.079 (code 9) | trim, signoff sim at each corner with the running-macro start, before the clean-clock changes |
+| drift | within 2 % | -6.47 to +1.31 (missed) | -8.88 to +2.50 (missed) | -9.75 to +2.04 (missed) | trim, same runs |
 | startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup; 29 without mismatch with the clean-clock changes |
 | input_pm | at least 45 deg | | 70.4 | | input_loop |
 | startup_settle (project) | at most 1 % | | 0.0006 to 0.0237 | | startup_settle, with the clean-clock changes |
-| schmitt_delay_change (project) | at most 0.16 ns | 1.06 (missed) | | | schmitt, before the DAC's complement-path change |
+| schmitt_delay_change (project) | at most 0.16 ns | 1.24 (missed; delay sum 4.49 ns) | | | schmitt, before the clean-clock changes |
 | clean_clock_phase (project) | at least 12.5 ns | 21.26 | 28.99 | 19.12 | clean_clock, with the restart delay, time-out and rail check |
 | clean_clock_off (project) | within 60 mV | 635.5 (missed) | 0.11 | 0.06 | clean_clock, same circuit |
 | clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same circuit |
