@@ -77,8 +77,10 @@ table.
      - CI time underestimated.
      - Low
      - Bench costs measured and the table corrected.
-     - CI time table in the README: about 330 core-minutes, 45 minutes on 8 cores, above the
-       30 minutes aimed at. State: still open.
+     - CI time table in the README. State: trim points now start from the running macro's
+       operating point with no transient fallback (about 47 core-minutes for the three corners),
+       and the carries bench starts likewise; the whole run is still estimated above 200
+       core-minutes. Open.
    * - R10
      - Timing capacitor sized without the trigger delay.
      - Medium
@@ -128,7 +130,9 @@ table.
      - High
      - Budget on the change of the delay sum itself, at most 0.16 ns anywhere in the range.
      - schmitt bench prints sum_td_ns and dsum_td_max_ns (row schmitt_delay_change). State:
-       missed at every corner; listed in signoff/pending.
+       1.24 ns at typ (schmitt, typ, commit cb607a5); a longer shunt for headroom hot, the third
+       attempt on drift, moved it 1.55 ns and was not kept (design notes, Schmitt trigger); missed
+       and listed in signoff/pending.
    * - T3
      - Nothing cancelled rppd's 170 ppm/K in the period.
      - Medium
@@ -139,15 +143,20 @@ table.
      - A fixed follower drop misses the input-resistance rule hot.
      - High
      - The common-gate input of T1.
-     - input_loop at 0, 27 and 85 C (Design review runs). State: open with T1.
+     - input_loop at 0, 27 and 85 C (Design review runs). State: the follower was also kept and
+       given headroom by a longer shunt and a larger bias (third attempt on drift): 1.7 to 10.1 %
+       of Rin at typ from 0 to 85 C against 2.4 to 27.1 %, with a drift at typ of -3.93 to
+       +1.55 % against -6.47 to +1.31 %, but osc_typ would have been lost; not kept. Open with T1.
    * - T5
      - CLK = up AND EN gives pulses of a few ns when EN falls, and the phase cannot finish.
      - High
      - Enable latch open only while CLK is low; a run latch holds the trigger at rest until the
        bias is ready.
      - clean_clock bench, rows clean_clock_phase, clean_clock_off and clean_clock_partial at
-       every corner. State: each row misses at one corner or more (9.49 ns at typ and 1.08 ns at
-       fast, 649 mV off at typ, a partial pulse at slow); listed in signoff/pending.
+       every corner. State: a restart delay, a ready time-out and a rail check on the ready
+       comparator met clean_clock_phase (21.26, 28.99 and 19.12 ns) and clean_clock_partial at
+       every corner, and clean_clock_off at slow and fast; at typ CLK still reaches 635.5 mV on the
+       sag (clean_clock, each corner, circuit of commit b87289d); listed in signoff/pending.
    * - T6
      - With a common-gate input an I0 source sets the upper threshold at I1 - I0.
      - Medium
