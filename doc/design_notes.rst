@@ -279,6 +279,22 @@ Code 0 past 20 MHz at fast under mismatch
    the complement path at its standing current (code 127), where it carries 80 nA of the trigger's
    17.5 uA of I0.
 
+Wider trim span not kept (third attempt on range_high)
+   Code 127 at slow must reach 20 MHz with room for mismatch (16 samples spread it 1.05 MHz
+   below nominal), so the span f(127)/f(0) at slow would have to grow from 1.46 to about 1.59,
+   while the largest step is about 1.06 times the mean step of a span spread over 127 codes:
+   ln(1.59)/127 gives 0.37 % and about 0.39 % at the largest step, against 0.4 %. The id_add and
+   ic_add mirrors were made 1.15 times wider (MNID, MNIDC 6.9u; MNIC, MNICC 2.3u), which scales
+   every Ic and Id step and leaves code 0 where it was (commit b9cd0e8 on a local branch, not in
+   main). The codes bench gave code 127 at slow 19.52 MHz against 19.03 MHz (still below 20 MHz),
+   code 0 at slow 13.00 MHz as before, and a largest step of 0.341 % at slow and 0.333 % at typ
+   against 0.314 and 0.316 % (signoff sim codes at typ and slow on that commit). The carries bench
+   with mismatch was not run; scaling its 16-sample largest step of 0.359 % by the same 1.05 gives
+   about 0.38 %, so a span wide enough for 20.6 MHz at slow would pass 0.4 % under mismatch. With
+   the DAC steering of the plan and the faster trigger, this is the third recorded attempt: the
+   trim span cannot cover a 1.50 times spread of code 0 between slow and fast within the 0.4 %
+   step, and the spread itself, mostly the trigger's longer delay sum at slow, is what must shrink.
+
 Earlier design
 ~~~~~~~~~~~~~~
 
