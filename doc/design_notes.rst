@@ -280,10 +280,10 @@ Code 0 past 20 MHz at fast under mismatch
    17.5 uA of I0.
 
 Wider trim span not kept (third attempt on range_high)
-   Code 127 at slow must reach 20 MHz with room for mismatch (16 samples spread it 1.05 MHz
-   below nominal), so the span f(127)/f(0) at slow would have to grow from 1.46 to about 1.59,
+   Code 127 at slow must reach 20 MHz with room for mismatch (16 samples put it up to 0.54 MHz
+   below nominal), so the span f(127)/f(0) at slow would have to grow from 1.46 to about 1.58,
    while the largest step is about 1.06 times the mean step of a span spread over 127 codes:
-   ln(1.59)/127 gives 0.37 % and about 0.39 % at the largest step, against 0.4 %. The id_add and
+   ln(1.58)/127 gives 0.36 % and about 0.38 % at the largest step, against 0.4 %. The id_add and
    ic_add mirrors were made 1.15 times wider (MNID, MNIDC 6.9u; MNIC, MNICC 2.3u), which scales
    every Ic and Id step and leaves code 0 where it was (commit b9cd0e8 on a local branch, not in
    main). The codes bench gave code 127 at slow 19.52 MHz against 19.03 MHz (still below 20 MHz),
