@@ -4,6 +4,7 @@ import argparse
 import datetime
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -82,10 +83,22 @@ class ReviewError(RuntimeError):
     pass
 
 
-def point_figures(log_text: str, wanted, source: str) -> dict:
+def bench_may_fail(config: Path, bench: str) -> tuple:
+    """The measures that a bench of a configuration lists as allowed to fail."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReviewError(f"{config}: {error}") from error
+    entries = [entry for entry in data.get("bench", []) if entry.get("name") == bench]
+    if len(entries) != 1:
+        raise ReviewError(f"{config}: {len(entries)} benches named {bench}")
+    return tuple(entries[0].get("may_fail", ()))
+
+
+def point_figures(log_text: str, wanted, source: str, may_fail=()) -> dict:
     """Every wanted figure of one run (all printed ones for None), as lists of floats; a missing
-    or garbled one raises."""
-    spice_run.check_log(log_text, source, allow_transient_op=True)
+    or garbled one raises, and so does a failed measure that may_fail does not name."""
+    spice_run.check_log(log_text, source, allow_transient_op=True, may_fail=may_fail)
     printed = spice_run.parse_figures(log_text)
     if wanted is None:
         wanted = tuple(printed)
@@ -107,6 +120,10 @@ def collect(out: Path, run: Run) -> list:
     if not folders:
         return [("(none)", f"no run folder under {out / 'spec' / run.bench}")]
     points = []
+    try:
+        may_fail = bench_may_fail(Path(run.config), run.bench)
+    except ReviewError as error:
+        return [("(none)", f"failed: {error}")]
     for folder in folders:
         log = folder / "run.log"
         if not log.is_file() and (folder / "command.log").is_file():
@@ -118,7 +135,7 @@ def collect(out: Path, run: Run) -> list:
             point = folder.name
             if spice_run.used_transient_op(text):
                 point += " (operating point by transient fallback)"
-            points.append((point, point_figures(text, run.figures, str(log))))
+            points.append((point, point_figures(text, run.figures, str(log), may_fail)))
         except (ReviewError, spice_run.SpiceError, spice_run.FigureError) as error:
             points.append((folder.name, f"failed: {error}"))
     return points

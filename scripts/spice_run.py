@@ -55,18 +55,38 @@ def used_transient_op(text: str) -> bool:
     return bool(TRANSIENT_OP.search(text))
 
 
-def check_log(text: str, source: str = "ngspice log", allow_transient_op: bool = False) -> None:
+# the two lines with which ngspice reports a failed measure, naming it
+FAILED_MEASURE = [
+    re.compile(r"^\s*error:\s*measure\s+(\w+)\s", re.IGNORECASE),
+    re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*\bfailed!\s*$", re.IGNORECASE),
+]
+
+
+def failed_measure(line: str):
+    """The measure that a failure line names, or None for any other line."""
+    for pattern in FAILED_MEASURE:
+        match = pattern.search(line)
+        if match:
+            return match.group(1).lower()
+    return None
+
+
+def check_log(text: str, source: str = "ngspice log", allow_transient_op: bool = False,
+              may_fail=()) -> None:
     """Raise SpiceError when the log shows a failed run.
 
     A transient op is refused unless allowed: it can leave a node floating or unsettled.
+    A failed measure is allowed only when may_fail names it, as a bench's may_fail does.
     """
+    allowed = {name.lower() for name in may_fail}
     patterns = FAILURE_PATTERNS if allow_transient_op else FAILURE_PATTERNS + [TRANSIENT_OP]
     for pattern in patterns:
-        match = pattern.search(text)
-        if match:
+        for match in pattern.finditer(text):
             start = text.rfind("\n", 0, match.start()) + 1
             end = text.find("\n", match.end())
             line = text[start:end if end >= 0 else len(text)].strip()
+            if allowed and failed_measure(line) in allowed:
+                continue
             raise SpiceError(f"{source}: {line}")
 
 

@@ -4,7 +4,7 @@ import pytest
 
 import review_runs
 import spice_run
-from review_runs import ReviewError, collect, point_figures
+from review_runs import ReviewError, bench_may_fail, collect, point_figures
 
 SCHMITT = ("td_dn_ns", "td_up_ns", "il2h_ua", "ih2l_ua")
 
@@ -97,3 +97,42 @@ def test_command_log_is_read_where_no_run_log_is(tmp_path, cases):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text((cases / "review_schmitt_ok.log").read_text())
     assert collect(tmp_path, run)[0][1]["il2h_ua"] == [29.71]
+
+
+def test_failed_measure_named_in_may_fail_passes():
+    text = ("Error: measure  tc  when(WHEN) : out of interval\n"
+            " meas tran tc when mid=0 cross=3.34e+02 from=4.1e-07 failed!\n"
+            "min_phase_ns = 21.5\n")
+    figures = point_figures(text, ("min_phase_ns",), "clock", ("tc", "trun"))
+    assert figures["min_phase_ns"] == [21.5]
+
+
+def test_failed_measure_not_named_in_may_fail_fails():
+    text = ("Error: measure  tx  when(WHEN) : out of interval\n"
+            " meas tran tx when mid=0 cross=1 failed!\n"
+            "min_phase_ns = 21.5\n")
+    with pytest.raises(spice_run.SpiceError, match="tx"):
+        point_figures(text, ("min_phase_ns",), "clock", ("tc",))
+    with pytest.raises(spice_run.SpiceError):
+        point_figures(text, ("min_phase_ns",), "clock")
+
+
+def test_may_fail_does_not_hide_other_errors():
+    text = ("Error: measure  tc  when(WHEN) : out of interval\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+            "min_phase_ns = 21.5\n")
+    with pytest.raises(spice_run.SpiceError, match="imestep too small"):
+        point_figures(text, ("min_phase_ns",), "clock", ("tc",))
+
+
+def test_bench_may_fail_reads_the_configuration(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "clean_clock"\ndeck = "x.sp"\nmay_fail = ["tc", "tlr"]\n'
+                      '[[bench]]\nname = "osc"\ndeck = "y.sp"\n')
+    assert bench_may_fail(config, "clean_clock") == ("tc", "tlr")
+    assert bench_may_fail(config, "osc") == ()
+    with pytest.raises(ReviewError):
+        bench_may_fail(config, "nothere")
+    config.write_text("[[bench]\nname=")
+    with pytest.raises(ReviewError):
+        bench_may_fail(config, "osc")
