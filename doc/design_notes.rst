@@ -135,6 +135,20 @@ Duty of 57.8 % with a slow trigger
    ratio. Once the trigger was fixed, Ic, Id and I0 went back to the values of the duty condition
    Id = Ic - 2 I1 - I0, and the duty is 49 to 50 % at codes 0, 64 and 127.
 
+Smaller timing capacitor not kept (third attempt on osc at slow)
+   Code 64 at slow ran at 14.62 MHz, below the 15 MHz of the osc row, while code 0 at fast ran at
+   19.46 MHz, just below the 20 MHz of range_low. Each MIM unit went from 18.9 to 18.5 um a side
+   (C 4.2 % smaller), which moves every code up by the same share. Code 64 at slow then ran at
+   15.14 MHz (osc met), but code 0 at fast rose to 20.21 MHz (range_low missed) and code 127 at slow
+   reached only 19.73 MHz (range_high still missed), in ``signoff sim signoff/ilorel.toml osc
+   --corner slow`` and ``codes --corner fast`` and ``--corner slow`` on commit 083b230 with the
+   change. No size of C meets both rows: code 0 at fast moves 3.85 % for 4.2 % of C and code 64
+   at slow 3.55 %, so the C that lifts code 64 at slow to 15.0 MHz (3.1 % smaller) lifts code 0 at
+   fast to about 20.01 MHz, and its highest mismatch sample (19.48 MHz, range_low_mc) to about
+   20.03 MHz, both past 20 MHz. The ratio of the two ends follows the trigger's delay sum, longer
+   at slow. The 18.9 um units are kept; osc at slow waits for a trigger whose
+   delay does not grow at slow.
+
 Bias
 ----
 
@@ -651,6 +665,128 @@ Before the revision (first build: follower trigger, rppd resistors, first DAC), 
 The trigger carries most of the drift: hot, through the follower's input resistance and delay,
 and at a low supply, through the VDD-powered decision stage. The shares overlap, so their sum
 is larger than the simulated drift when hot.
+
+After the revision (rhigh in the resistors, lean DAC, running-macro trim start; the follower
+trigger is still the one of the first build), commit b5ed558, ``make shares`` (Drift shares,
+case D1, which holds every figure below to four digits). Each corner is trimmed at its own
+process, 1.2 V and 27 C, so the code differs by corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - typ, 85 C, 1.08 V
+     - typ, 0 C, 1.32 V
+     - slow, 85 C, 1.08 V
+     - slow, 0 C, 1.32 V
+     - fast, 85 C, 1.08 V
+     - fast, 0 C, 1.32 V
+   * - trimmed code
+     - 75
+     - 75
+     - 127
+     - 127
+     - 9
+     - 9
+   * - trigger, temperature
+     - -4.71
+     - +0.23
+     - -0.84
+     - -0.43
+     - -8.38
+     - +1.31
+   * - trigger, supply
+     - -2.56
+     - +1.05
+     - -6.38
+     - +2.31
+     - -1.04
+     - +0.52
+   * - resistors, temperature
+     - -0.13
+     - -0.05
+     - -0.01
+     - -0.10
+     - -0.27
+     - +0.02
+   * - bias and mirrors, temperature
+     - +0.53
+     - -0.24
+     - -2.50
+     - +0.84
+     - +4.25
+     - -1.48
+   * - DAC, temperature
+     - -0.71
+     - +0.10
+     - +2.70
+     - -1.01
+     - -4.32
+     - +1.38
+   * - DAC, supply
+     - -0.12
+     - +0.16
+     - -0.35
+     - +0.36
+     - -0.01
+     - -0.11
+   * - timing capacitor cell, temperature
+     - +0.08
+     - -0.05
+     - +0.15
+     - -0.07
+     - -0.01
+     - 0.00
+   * - timing capacitor cell, supply
+     - -0.14
+     - +0.05
+     - +0.01
+     - -0.05
+     - -0.41
+     - +0.28
+   * - bias cell, supply
+     - 0.00
+     - 0.00
+     - +0.01
+     - 0.00
+     - -0.03
+     - +0.02
+   * - output buffer, temperature
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - output buffer, supply
+     - -0.02
+     - +0.01
+     - -0.03
+     - +0.01
+     - -0.03
+     - +0.02
+   * - sum of shares
+     - -7.78
+     - +1.28
+     - -7.24
+     - +1.87
+     - -10.24
+     - +1.96
+   * - simulated drift at the point
+     - -6.47
+     - +1.30
+     - -4.46
+     - +2.27
+     - -9.74
+     - +2.03
+
+Against the first build, the resistors' share hot fell from -1.00 % to -0.13 % at typ (the rhigh
+mix) and the trigger's shares are unchanged, so they alone still exceed the 2 % limit at every
+corner: at typ and fast through its temperature share hot, at slow through its supply share at
+1.08 V. At slow and fast the DAC's and the mirrors' temperature shares are large and of opposite
+sign (at fast +4.25 and -4.32 % at code 9); where that comes from is not traced yet. These two
+points are the worst of the first build's grid; the trim bench's own worst figures at slow and
+fast (signoff/pending, drift) come from its whole grid and may fall at other points.
 
 Whole circuit
 -------------
