@@ -6,8 +6,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ilorel.toml
 PYTHON ?= python3
+# KLayout's Python for the layout scripts: $PYTHON_EXE where it is set, else python3 with the
+# klayout module
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+# drawn cells, each with its own configuration of kind analog
+DRAWN := ilorel_tcap
 
-.PHONY: all netlists stimuli test unit signoff review crossings shares rules
+.PHONY: all netlists layout pictures stimuli test unit signoff review crossings shares rules
 
 all: netlists
 	signoff sim $(CONFIG) osc --corner typ
@@ -20,19 +25,32 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
+# draw the core cells with the kit's PCells (about a second); build/gds is not committed
+layout:
+	PDK_ROOT=$(PDK_ROOT) PYTHONPYCACHEPREFIX=$(abspath build/pycache) $(KLAYOUT_PYTHON) scripts/draw_core.py build/gds
+	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds" >&2; exit 1; }; done
+
+# pictures of the drawn cells for the documentation
+pictures: layout
+	@mkdir -p doc/img
+	for c in $(DRAWN); do PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$c.gds $$c doc/img/$$c.png 900 || exit 1; done
+
 # measurement code tests
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# whole signoff run; the pending list is printed whatever the verdict
-signoff: netlists
-	signoff run $(CONFIG); status=$$?; \
+# whole signoff run: each drawn cell's own configuration, then the macro's; the pending list is
+# printed whatever the verdict
+signoff: netlists layout
+	status=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || status=1; done; \
+	signoff run $(CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending 2>/dev/null || echo "(none)"; \
 	exit $$status
 
 # what CI runs, in this order
-test: netlists
+test: netlists layout
 	$(MAKE) --no-print-directory unit
+	for c in $(DRAWN); do $(MAKE) --no-print-directory rules GDS=build/gds/$$c.gds CELL=$$c || exit 1; done
 	$(MAKE) --no-print-directory signoff
 
 # trim-code stimuli of the range benches

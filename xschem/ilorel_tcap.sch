@@ -98,13 +98,3 @@ C {lab_pin.sym} 1580 300 0 0 {name=l49 lab=EN}
 C {lab_pin.sym} 1620 270 0 1 {name=l50 lab=enb}
 C {lab_pin.sym} 1620 300 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1620 330 0 1 {name=l52 lab=VSS}
-T {estimated wire loads} 100 600 0 0 0.25 0.25 {}
-C {capa.sym} 100 700 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 100 670 0 0 {name=l53 lab=vcap}
-C {lab_pin.sym} 100 730 0 0 {name=l54 lab=VSS}
-C {capa.sym} 200 700 0 0 {name=Cw2 m=1 value=4f}
-C {lab_pin.sym} 200 670 0 0 {name=l55 lab=ic_add}
-C {lab_pin.sym} 200 730 0 0 {name=l56 lab=VSS}
-C {capa.sym} 300 700 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 300 670 0 0 {name=l57 lab=id_add}
-C {lab_pin.sym} 300 730 0 0 {name=l58 lab=VSS}
