@@ -33,7 +33,7 @@ layout:
 # pictures of the drawn cells for the documentation
 pictures: layout
 	@mkdir -p doc/img
-	for c in $(DRAWN); do PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$c.gds $$c doc/img/$$c.png 900 || exit 1; done
+	for c in $(DRAWN); do PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$c.gds $$c doc/img/$$c.png 640 || exit 1; done
 
 # measurement code tests
 unit:
