@@ -726,3 +726,46 @@ Trim points from another code measured too early
    measured from its fifth rising edge, 0.2 to 0.5 us after the code step, while the codes bench
    waits 0.35 to 0.75 us after a step. Such a point is now measured over five periods from 0.75 us
    after the step, and the trim bench prints which start every point used.
+
+Timing capacitor layout
+-----------------------
+
+Figures in this section are from ``signoff run signoff/ilorel_tcap.toml`` (DRC with the kit's
+KLayout deck, LVS and extraction by Magic) on layouts that ``scripts/draw_core.py`` drew, before
+the first commit of the cell unless a commit is named.
+
+Tie rings with no contact on the side that the wires cross
+   The first draw left the tie rings' top sides, which every device's Metal1 line crosses on its
+   way to the channel, as diffusion and implant only. The kit's deck flagged LU.d and LU.d1 (tie
+   Activ more than 6 um from a contact) on both rings. The ring function now puts a contact under
+   a small Metal1 island between the crossing lines, wherever one fits 0.2 um from each line.
+
+Ring contacts doubled at the corners
+   The same draw ran the bottom side's contact row over the corners, where the side rows already
+   had contacts, and the deck found four Cnt.b errors (contacts closer than 0.18 um). The bottom
+   and top rows now run only between the side rows.
+
+Buses across the whole cell
+   With every Metal2 bus 0.34 um wide at 0.28 um spacing running the full 100 um width, the
+   extraction gave 309 fF of wiring, and vcap alone coupled 17 fF to idd. Each bus now runs only
+   over the lines it joins (and to the left edge for a port), at 0.56 um spacing: 137 fF, then
+   130 fF in the two-row plan below (commit d4d7180).
+
+Half of the cell empty beside the capacitor array
+   In one row, the 48 um charge source M1 set the cell's width to 103 um, and the 40 um capacitor
+   array left the area above it empty: 6741 um2 (commit 93b9424). M1 and its dummies now sit in
+   their own mirrored row above the channel, its lines coming down to the top buses (VDD, ic_add,
+   pb), and the row slides along x to the first place where none of its lines meets a line of
+   the lower row: 4472 um2 (commit d4d7180), DRC clean, LVS matched.
+
+Wiring at vcap three times the estimate
+   The schematic carried 10 fF at vcap, 4 fF at ic_add and 3 fF at id_add as estimated wire
+   loads. The extracted cell (commit d4d7180) has 31, 23 and 8.6 fF there; at vcap, 17 fF of it is
+   to VSS, from the TopMetal1 sheet over the bottom plate between the MIM units and from the tab
+   and the Metal3 line down to the vcap bus. The tcap_c bench reads 2.2307 pF at typ on the
+   extracted cell against 2.1966 pF on the schematic without wire loads. In the osc bench at typ
+   (signoff sim, commit d4d7180) code 64 runs at 19.188 MHz with the extracted cell, 19.434 MHz
+   on the schematic without wire loads, and 19.35 MHz was recorded with the estimates, so the
+   drawn cell costs 0.8 % against the estimate and leaves osc_typ 1 % above its 19 MHz floor.
+   Not changed yet: separate TopMetal1 plates joined at the array's centre would take most of the
+   sheet's share, but need the MIM units 1.64 um apart (TM1.b) over one Metal5 sheet.
