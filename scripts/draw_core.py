@@ -266,11 +266,13 @@ def draw_tcap(layout):
     gap = 1.3  # Activ to the next device's Activ: its gate contact (0.57 wide) and 0.2+ each side
 
     # NMOS row, left to right. Sources and drains alternate along each device's strips.
-    # M11, M9: the EN inverter's pull-down and the reset switch, near the EN and enb buses' ends.
-    # M4 beside M6/M7: the dump diode of the charge path. M6 and M7 side by side with their
-    # sources (id_add) facing, the same size and orientation, so the steered Id sees one switch.
-    # M5 (three 2u fingers) between two dummy fingers of the same length with every terminal on
-    # VSS, so its outer fingers see the same poly around them as its inner one.
+    # M11 and M9 (the EN inverter's pull-down and the reset switch) at the left, where the port
+    # buses end; M4, the charge path's dump diode, next. M6 and M7 side by side with their sources
+    # (id_add) facing, the same size and orientation, so the steered Id meets the same switch on
+    # either path. M5 (three 2u fingers) between two dummy devices of the same gate length with
+    # every terminal on VSS, on their own Activ 1.3 um away (the gate contact sits between): its
+    # outer fingers then have gates of the same length on both sides, though farther than the
+    # 0.38 um between its own fingers.
     nmos = [("M11", {"w": "0.5u", "l": "0.13u", "ng": "1"}, ["enb", "VSS"], "EN"),
             ("M9", {"w": "1u", "l": "0.13u", "ng": "1"}, ["vcap", "VSS"], "enb"),
             ("M4", {"w": "4u", "l": "1u", "ng": "1"}, ["icd", "VSS"], "icd"),
@@ -288,8 +290,7 @@ def draw_tcap(layout):
             ("M2", {"w": "8u", "l": "0.13u", "ng": "2"}, ["vcap", "ic_add", "vcap"], "dn")]
     # M1, the charge source, alone in a second row above the channel, mirrored so that its strips
     # come down to the channel: twenty 4u fingers, sources at both ends and drains between, with a
-    # dummy finger of the same length at each end, every terminal on VDD, so the outer fingers see
-    # the same poly around them as the inner ones.
+    # dummy device of the same finger at each end, every terminal on VDD, placed as M5's dummies.
     m1_nets = ["VDD" if i % 2 == 0 else "ic_add" for i in range(21)]
     source = [("DP1", {"w": "4u", "l": "2u", "ng": "1"}, ["VDD", "VDD"], "VDD"),
               ("M1", {"w": "80u", "l": "2u", "ng": "20"}, m1_nets, "pb"),
