@@ -293,6 +293,27 @@ Code 0 past 20 MHz at fast under mismatch
    the complement path at its standing current (code 127), where it carries 80 nA of the trigger's
    17.5 uA of I0.
 
+Code 0 past 20 MHz at fast in a new draw of samples
+   Seeds number the samples, and the kit draws each device's mismatch in netlist order, so the
+   four devices of the bias cell's rail check gave every later device a new draw. With them, the
+   ends bench at fast put code 0 at 18.87 to 20.13 MHz, with samples 3, 7 and 15 above 20 MHz
+   (20.02, 20.13 and 20.01 MHz; ``signoff sim signoff/ilorel.toml ends --corner fast --samples
+   16`` on commit a4790f2 with the ends bench from the running macro; the deck of commit a4790f2
+   itself, from EN low, read samples 1 to 3 within 0.005 %, sample 3 at 20.02 MHz too). The nominal code 0 at fast is 19.43 MHz in this
+   bench, 2.9 % below the limit, and the 16 samples spread with a standard deviation of about
+   1.9 %, so a draw of 16 samples misses in more than half of the cases. Scratch runs of sample 7 and of
+   seeds 1 to 7 with mismatch left in one block at a time (mm_ok=0 on every other device, code 0
+   only) put most of the spread in the trigger (about 1.5 %: the shunt and its copy M3 and M6
+   about 0.8 %, the current sources and the follower about 0.4 % each, Rin and the
+   transimpedance stage less) and the DAC next (about 0.8 %, from its complement path), the
+   timing capacitor cell 0.2 %, the bias cell and the output cell none. M3 and M6 at twice the
+   width cut their share by a fifth and at twice the width and length by half, but moved code 0
+   by -3.8 and -6.8 % through a slower input. The centre cannot move down: code 64 at typ
+   (osc_typ, at least 19 MHz) runs only 0.6 % below code 0 at fast, and widening the span below
+   code 64 raises the steps at the carries that step_mc measures (0.359 % now). The fix is a
+   trigger with a shorter delay sum, which narrows the process spread between typ and fast, and
+   larger copy and complement-path devices; until then the row holds or misses with the draw.
+
 Wider trim span not kept (third attempt on range_high)
    Code 127 at slow must reach 20 MHz with room for mismatch (16 samples put it up to 0.54 MHz
    below nominal), so the span f(127)/f(0) at slow would have to grow from 1.46 to about 1.58,
