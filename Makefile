@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/ilorel.toml
 PYTHON ?= python3
 
-.PHONY: all netlists stimuli test unit signoff review crossings shares rules
+.PHONY: all netlists stimuli test unit signoff review crossings shares rules layout-schmitt
 
 all: netlists
 	signoff sim $(CONFIG) osc --corner typ
@@ -58,3 +58,15 @@ RULES_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 rules:
 	@test -n "$(GDS)" && test -n "$(CELL)" || { echo "usage: make rules GDS=file.gds CELL=name" >&2; exit 2; }
 	PDK_ROOT=$(PDK_ROOT) $(RULES_PYTHON) scripts/layout_rules.py "$(GDS)" "$(CELL)"
+
+# the drawn Schmitt trigger (scripts/draw_schmitt.py with the kit's PCells, in $PYTHON_EXE) and
+# its picture doc/img/ilorel_schmitt.png (scripts/layout_png.py, KLayout's LayoutView)
+layout-schmitt: build/gds/ilorel_schmitt.gds doc/img/ilorel_schmitt.png
+
+build/gds/ilorel_schmitt.gds: scripts/draw_schmitt.py
+	@mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) $(RULES_PYTHON) scripts/draw_schmitt.py $@
+
+doc/img/ilorel_schmitt.png: build/gds/ilorel_schmitt.gds scripts/layout_png.py
+	@mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) $(RULES_PYTHON) scripts/layout_png.py $< ilorel_schmitt $@ 900

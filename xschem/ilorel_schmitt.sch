@@ -201,16 +201,3 @@ C {lab_pin.sym} 2380 200 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 2420 170 0 1 {name=l124 lab=bf}
 C {lab_pin.sym} 2420 200 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 2420 230 0 1 {name=l126 lab=VSS}
-T {estimated wire loads} 100 700 0 0 0.25 0.25 {}
-C {capa.sym} 100 800 0 0 {name=Cw1 m=1 value=3f}
-C {lab_pin.sym} 100 770 0 0 {name=l115 lab=x}
-C {lab_pin.sym} 100 830 0 0 {name=l116 lab=VSS}
-C {capa.sym} 200 800 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 200 770 0 0 {name=l117 lab=cmp}
-C {lab_pin.sym} 200 830 0 0 {name=l118 lab=VSS}
-C {capa.sym} 300 800 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 300 770 0 0 {name=l119 lab=y}
-C {lab_pin.sym} 300 830 0 0 {name=l120 lab=VSS}
-C {capa.sym} 400 800 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 400 770 0 0 {name=l121 lab=a}
-C {lab_pin.sym} 400 830 0 0 {name=l122 lab=VSS}
