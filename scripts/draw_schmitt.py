@@ -6,14 +6,19 @@ Writes build/gds/ilorel_schmitt.gds by default. The devices and their sizes are 
 xschem/ilorel_schmitt.sch; this script types out their placement and wiring, nothing else.
 
 Floor plan, bottom to top:
-  - the three resistors, horizontal and in the same orientation (Rin's rppd and rhigh in series,
-    the transimpedance rppd below them), each end reaching up on Metal2;
-  - the NMOS row inside a ptap ring (VSS), with the MIM decoupling vb to its right;
-  - one wiring channel: a Metal3 track for each net, reached from below on Metal2 and from
-    above on Metal4, so that a pin from below never meets a pin from above;
-  - the PMOS row, mirrored so its pins face the channel, inside an NWell with an ntap ring
-    (VDD): the logic, the I0 switches in their own NWell on i0_add, and the pb current-source
-    array of 4u/2u units with a dummy at each end.
+  - the three resistors, horizontal and in one orientation: the transimpedance rppd (R2) at the
+    bottom, Rin's rppd (R1) and rhigh (R3) in series above it; their ends reach up on Metal2
+    beside the NMOS rings, never through them;
+  - the NMOS in two ptap rings (VSS): the logic on the left, the analog devices under the pb
+    array's centre, the MIM decoupling vb to their right;
+  - one wiring channel of Metal3 tracks, reached from below on Metal2 and from above on Metal4,
+    so that a pin from below never meets a pin from above; a net of the logic and one of the
+    analog part share a track where their spans do not meet;
+  - the PMOS, mirrored so their pins face the channel, in NWells with ntap rings: the logic
+    (VDD), the I0 switches (their own well on i0_add), and the pb current-source array of
+    4u/2u units, common-centroid, with a dummy at each end (VDD).
+Every device is one kit PCell of the SG13_dev library; the script adds the bars, contacts and
+wires that join them. It stops if two wires of one layer would touch; it is no router.
 """
 
 import os
@@ -34,7 +39,7 @@ L = {
 PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2)}
 VIA = {"V1": ("M1", "M2"), "V2": ("M2", "M3"), "V3": ("M3", "M4"), "V4": ("M4", "M5")}
 
-TRACK_PITCH = 0.8               # Metal3 tracks 0.3 wide, 0.5 apart
+TRACK_PITCH = 0.7               # Metal3 tracks 0.3 wide, 0.4 apart
 VERT_W = 0.2                    # Metal2 and Metal4 verticals
 PAD = 0.29                      # via pad: 0.19 cut with 0.05 of metal around it
 MIN_PIN_DX = 0.55               # closest two verticals on one layer may come
@@ -92,7 +97,8 @@ def guard_ring(top, kind, x0, y0, x1, y1, width=1.0):
 
     Full-length bottom and top pieces, and sides between them 0.4 um off, so that the pieces'
     contacts and implants keep their spacings; Metal1 bridges the gaps."""
-    fmt = lambda v: f"{snap(v):.3f}u"
+    fmt = lambda v: f"{round(v, 2):.2f}u"   # lengths in whole 10 nm, as the PCells need
+    x0, y0, x1, y1 = (round(v, 2) for v in (x0, y0, x1, y1))
     gap = 0.4
     place_pcell(top, kind, {"w": fmt(x1 - x0), "l": fmt(width)}, x0, y0)
     place_pcell(top, kind, {"w": fmt(x1 - x0), "l": fmt(width)}, x0, y1 - width)
@@ -164,9 +170,10 @@ def mos(top, pins, kind, w, l, ng, x, y, s, d, g, rail=None, flip=False, dummy=F
     the drain strips (odd) a bar above it, and the gate fingers run on to a poly bar with one
     contact a finger above the drain bar. flip mirrors the device in y (the PMOS row), so its
     drain and gate face down. rail (a y) ties the source bar to a ring by Metal1 straps; else the
-    source has a pin too. A dummy ties its drain and its gate to the source bar. Pins default to: source left
-    of the active area, drain on the middle drain strip, gate right of the active area, each
-    0.9 um or more from the next, since parallel pin wires of one device couple its nodes.
+    source has a pin too. A dummy ties its drain and its gate to the source bar. Pins default
+    to: source left of the active area, drain on the middle drain strip, gate right of the
+    active area, each 0.9 um or more from the next, since parallel pin wires of one device
+    couple its nodes.
     gate_line (a y) puts the gate bar's outer edge there instead of the active area at y, so a
     row's pins all start next to the channel."""
     if gate_line is not None:
@@ -231,8 +238,8 @@ def mos(top, pins, kind, w, l, ng, x, y, s, d, g, rail=None, flip=False, dummy=F
     lbox("M1", gx0, wf + 0.73, gx1, wf + 0.99)
 
     side = pins.down if flip else pins.up
-    for net, px, py in ((s if rail is None else None, xs, -0.38), (None if dummy else d, xd, wf + 0.38),
-                        (g, xg, wf + 0.86)):
+    for net, px, py in ((s if rail is None else None, xs, -0.38),
+                        (None if dummy else d, xd, wf + 0.38), (g, xg, wf + 0.86)):
         if net is not None:
             side.append((net,) + gpt(px, py) + (1,))
     gtop = gpt(0, wf + 1.01)[1]
@@ -264,35 +271,42 @@ def draw_schmitt(layout):
     # ---- PMOS row (top), mirrored so that its pins face the channel below it. Left to right:
     # the logic, the I0 switches, the pb current-source array. Every gate bar's lower edge is
     # on one line (pline), so all pins start next to the channel.
-    ch_y0 = 17.5                           # channel bottom, above the NMOS rings
-    ch_y1 = ch_y0 + 1.2 + (max(TRACKS.values()) + 1) * TRACK_PITCH
-    pr_y0 = ch_y1 + 1.0
-    pline = pr_y0 + 2.0                    # 1 um ring, 1 um to the gate bars
+    # The rows sit as close to the channel as their rings allow, since the pin wires that
+    # cross from a row to its track load the logic nodes most.
+    ring_y0 = 7.0                          # NMOS rings' lower edge
+    nline = ring_y0 + 2.2 + 5.0 + 1.01     # NMOS gate bars' top: 5 um fingers 1.2 um off the ring
+    ring_y1 = nline + 0.3 + 1.0            # NMOS rings' upper edge
+    ch_y0 = ring_y1 + 0.5                  # channel
+    ch_y1 = ch_y0 + 0.6 + max(TRACKS.values()) * TRACK_PITCH
+    pr_y0 = ch_y1 + 0.5                    # PMOS rings' lower edge
+    pline = pr_y0 + 1.5                    # 1 um ring, 0.5 um to the gate bars
     py = pline + 1.01 + 4.0                # active top of the 4 um units
     pr_y1 = py + 0.51 + 1.0 + 1.0
     prail = pr_y1 - 0.5
 
-    def pmos_ring(x0, x1, net):
+    def pmos_ring(x0, x1, net=None, pin_x=None):
         guard_ring(top, "ntap1", x0, pr_y0, x1, pr_y1)
-        pins.down.append((net, x0 + 0.5, pr_y0 + 0.5, 1))
+        if net is not None:
+            pins.down.append((net, pin_x, pr_y0 + 0.5, 1))
 
-    # logic PMOS in a VDD ring; M16 (gate on cmp) last, nearest the analog side. The ring
-    # starts 4 um in, leaving room for the resistors' left ends to reach up beside it.
+    # logic PMOS in a VDD ring, in the order of the signal (a, b, then c), so that each of
+    # these nets is short; a starts at the left, where R2's a end comes up. The ring starts
+    # 4 um in, leaving room for the resistors' left ends to reach up beside it.
     ax0 = 4.0
     x = ax0 + 1.6
     for w, l, ng, d, g in (
         ("0.5u", "0.13u", 1, "a", "EN"),       # M15 holds a high while EN is low
+        ("1u", "0.13u", 1, "a", "cmp"),        # M16 first inverter
         ("2u", "0.13u", 1, "b", "a"),          # M18 second inverter
+        ("4u", "0.13u", 2, "dn", "b"),         # M22 dn driver
         ("4u", "0.13u", 2, "c", "b"),          # M32 third inverter
         ("4u", "0.13u", 2, "up", "c"),         # M20 up driver
-        ("4u", "0.13u", 2, "dn", "b"),         # M22 dn driver
-        ("1u", "0.13u", 1, "a", "cmp"),        # M16 first inverter
     ):
         info = mos(top, pins, "pmos", w, l, ng, x + 1.05, 0, "VDD", d, g, rail=prail, flip=True,
                    gate_line=pline)
         x = info["right"] + 0.6
     ax1 = x + 0.6
-    pmos_ring(ax0, ax1, "VDD")
+    pmos_ring(ax0, ax1, "VDD", ax1 - 0.5)      # for M35's gate only
     label(top, "M1", "VDD", ax0 + 0.5, pr_y1 - 0.5)
 
     # I0 switches in their own NWell on i0_add (body on source, as in the schematic)
@@ -303,7 +317,7 @@ def draw_schmitt(layout):
                    rail=prail, flip=True, gate_line=pline)
         x = info["right"] + 0.6
     bx1 = x + 0.6
-    pmos_ring(bx0, bx1, "i0_add")
+    pmos_ring(bx0, bx1, "i0_add", bx0 + 0.5)
 
     # pb current-source array: 21 units of 4u/2u in one row, each source mirrored about the
     # centre unit, so every source's centroid sits at the array's centre: the comparison
@@ -328,14 +342,15 @@ def draw_schmitt(layout):
     box(top, "M1", unit_x[1], gy - 0.13, unit_x[-2] + 2.68, gy + 0.13)
     pins.down.append(("pb", unit_x[2] + 0.83, gy, 1))
     cx1 = x + 1.0
-    pmos_ring(cx0, cx1, "VDD")
+    pmos_ring(cx0, cx1)
+    # VDD joins the two VDD rings on Metal1 above them, over the i0_add ring
+    box(top, "M1", ax0 + 0.5, pr_y1 + 0.3, cx1 - 0.5, pr_y1 + 0.6)
+    for xa in (ax0 + 0.5, cx1 - 0.5):
+        box(top, "M1", xa - 0.15, pr_y1 - 0.5, xa + 0.15, pr_y1 + 0.6)
     centre = unit_x[11] + 1.34
 
     # ---- NMOS rows (below the channel) in ptap rings, gate bars' upper edges on one line
-    ring_y0 = 7.0
-    nline = ring_y0 + 2.2 + 5.0 + 1.01     # the 5 um fingers 1.2 um off the ring
     rail = ring_y0 + 0.5
-    ring_y1 = ch_y0 - 1.0
 
     def nmos_row(x0, devices):
         x = x0 + 1.0
@@ -345,21 +360,20 @@ def draw_schmitt(layout):
             x = info["right"] + 0.6
         x1 = x + 1.0
         guard_ring(top, "ptap1", x0, ring_y0, x1, ring_y1)
-        pins.up.append(("VSS", x0 + 0.5, ring_y1 - 0.5, 1))
         return x1
 
-    # logic NMOS under the logic PMOS, each beside its PMOS partner's place; M17 (gate on cmp)
-    # last, nearest the analog side; M13 (i0d) under the dump switch
+    # logic NMOS under the logic PMOS in the same signal order; M13 (i0d) last, under the
+    # dump switch
     lx1 = nmos_row(ax0, [
         # w, l, ng, source, drain, gate, source tied to the ring
         ("2u", "0.13u", 1, "VSS", "af", "EN", True),        # M34 EN footer
-        ("4u", "0.13u", 1, "VSS", "bf", "VDD", True),       # M35 footer copy
+        ("1u", "0.13u", 1, "af", "a", "cmp", False),         # M17 first inverter
         ("2u", "0.13u", 1, "bf", "b", "a", False),           # M19 second inverter
+        ("4u", "0.13u", 1, "VSS", "bf", "VDD", True),       # M35 footer copy
+        ("2u", "0.13u", 1, "VSS", "dn", "b", True),         # M23 dn driver
         ("2u", "0.13u", 1, "VSS", "c", "b", True),          # M33 third inverter
         ("2u", "0.13u", 1, "VSS", "up", "c", True),         # M21 up driver
-        ("2u", "0.13u", 1, "VSS", "dn", "b", True),         # M23 dn driver
         ("2u", "0.5u", 1, "VSS", "i0d", "i0d", True),       # M13 dump diode
-        ("1u", "0.13u", 1, "af", "a", "cmp", False),         # M17 first inverter
     ])
     label(top, "M1", "VSS", ax0 + 0.5, ring_y0 + 0.5)
     # analog NMOS under the array's centre, where the y and cmp units are, right of R2's cmp
@@ -373,10 +387,14 @@ def draw_schmitt(layout):
         ("20u", "0.5u", 4, "cc", "cmp", "vbc", False),       # M7 cascode
     ]
     r2x = 0.78                             # R2's a end at x = 0.5, left of the logic
-    nx1 = nmos_row(max(lx1 + 2.0, r2x + 77.4 + 1.4), analog)
+    nx0 = max(lx1 + 2.0, r2x + 77.4 + 1.4)
+    nx1 = nmos_row(nx0, analog)
+    # VSS joins the two ptap rings on Metal1 along their bottom pieces
+    box(top, "M1", lx1 - 0.5, ring_y0 + 0.2, nx0 + 0.5, ring_y0 + 0.8)
 
     # ---- MIM on vb right of the analog NMOS ring, clear of the channel: its top plate
-    # (TopMetal1) to vb through a tab on the right, its bottom plate (Metal5) to VSS
+    # (TopMetal1) to vb through a tab on the right, its bottom plate (Metal5) to VSS through a
+    # tab on the left, down to the ring's Metal1
     cx, cy = nx1 + 2.0, 1.2
     place_pcell(top, "cmim", {"w": "15u", "l": "15u"}, cx, cy)
     tx, ty = cx + 17.5, cy + 13.0
@@ -384,10 +402,10 @@ def draw_schmitt(layout):
     via(top, "TV1", tx, ty)
     via_stack(top, tx, ty, 2, 5)
     pins.up.append(("vb", tx, ty, 2))
-    bx, by = cx + 16.4, cy + 2.0
-    box(top, "M5", cx + 15.0, by - 0.3, bx + 0.3, by + 0.3)
-    via_stack(top, bx, by, 2, 5)
-    pins.up.append(("VSS", bx, by, 2))
+    bx, by = cx - 1.0, ring_y0 + 1.5
+    box(top, "M5", bx - 0.3, by - 0.3, cx, by + 0.3)
+    via_stack(top, bx, by, 1, 5)
+    box(top, "M1", nx1 - 0.5, by - 0.15, bx, by + 0.15)
 
     # ---- resistors below the NMOS rings, all horizontal and in one orientation, so their
     # sheet gradients agree. R2 (transimpedance load) with its a end under the logic and its
@@ -400,22 +418,24 @@ def draw_schmitt(layout):
     box(top, "M1", r1r.left, r1r.bottom, r3l.right, r1r.top)
 
     # ---- channel
-    track = {n: ch_y0 + 0.6 + i * TRACK_PITCH for n, i in TRACKS.items()}
+    track = {n: ch_y0 + 0.3 + i * TRACK_PITCH for n, i in TRACKS.items()}
     span = route(top, pins, track)
     # nb has no device in this cell (the schematic's port is unused); a short track carries it
-    span["nb"] = (1.0, 3.0)
-    wire(top, "M3", 1.0, track["nb"], 3.0, track["nb"], 0.3)
+    span["nb"] = (nx1 - 3.0, nx1 - 1.0)
+    wire(top, "M3", nx1 - 3.0, track["nb"], nx1 - 1.0, track["nb"], 0.3)
     for net in ("EN", "pb", "nb", "vcap", "i0_add", "up", "dn"):
         label(top, "M3", net, span[net][0], track[net])
     return top
 
 
 # Metal3 track of each net, from the channel's bottom. Nets of the logic (left) and of the
-# analog part (right) share a track where their spans do not meet; route() checks that.
+# analog part (right) share a track where their spans do not meet; route() checks that. b runs
+# beside cmp on purpose: b moves with cmp, and their coupling speeds the decision (a layout in
+# which quiet tracks kept a, b and c apart was 0.44 ns slower at slow).
 TRACKS = {
-    "VSS": 0, "EN": 1, "x": 1, "af": 2, "cc": 2, "bf": 3, "vb": 3, "up": 4, "vbc": 4,
-    "dn": 5, "y": 5, "a": 6, "cmp": 7, "b": 8, "vcap": 8, "c": 9, "i0d": 10, "pb": 10,
-    "i0_add": 11, "VDD": 12, "nb": 13,
+    "EN": 0, "x": 0, "af": 1, "cc": 1, "bf": 2, "vb": 2, "up": 3, "vbc": 3, "dn": 4, "y": 4,
+    "a": 5, "nb": 5, "cmp": 6, "b": 7, "pb": 7, "c": 8, "vcap": 8, "i0d": 9, "VDD": 10,
+    "i0_add": 11,
 }
 
 
