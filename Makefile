@@ -24,9 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# whole signoff run; the pending list is printed whatever the verdict
-signoff: netlists
+# whole signoff run, then each drawn cell's own configuration; the pending list is printed
+# whatever the verdict. The macro's run simulates the drawn cells' extractions, so it needs
+# their GDS.
+CELL_CONFIGS := signoff/ilorel_schmitt.toml
+signoff: netlists build/gds/ilorel_schmitt.gds
 	signoff run $(CONFIG); status=$$?; \
+	for c in $(CELL_CONFIGS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending 2>/dev/null || echo "(none)"; \
 	exit $$status
 

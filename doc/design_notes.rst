@@ -726,3 +726,75 @@ Trim points from another code measured too early
    measured from its fifth rising edge, 0.2 to 0.5 us after the code step, while the codes bench
    waits 0.35 to 0.75 us after a step. Such a point is now measured over five periods from 0.75 us
    after the step, and the trim bench prints which start every point used.
+
+Layout
+------
+
+The Schmitt trigger is drawn by scripts/draw_schmitt.py (``make layout-schmitt``) from the kit's
+PCells; its own configuration, signoff/ilorel_schmitt.toml, holds the trigger's delay sum at the
+oscillator's slope (benches/schmitt_delay.sp, the cell alone) to at most 12.5 ns. Figures below
+are from ``signoff sim signoff/ilorel_schmitt.toml schmitt_delay`` at the named corner, on the
+schematic without wire loads (``--schematic``) or on the extracted cell of the named layout.
+Schematic: 4.316 ns at typ, 8.306 ns at slow, 4.387 ns at fast.
+
+Drawn trigger slower than its schematic
+   The first layout (a scratch draft, not committed) gave each net a Metal3 track across the
+   whole cell (0.6 um pitch, 21 tracks) and put each device's pin wires 0.45 um apart. Its
+   extraction carried 207.6 fF of wiring, 35 fF of it on cmp, and the delay sum rose to 5.987 ns
+   at typ and 12.028 ns at slow. A second draft (0.8 um pitch, an empty track beside cmp, a, x
+   and y, pins 0.9 um apart) read 5.527 and 11.319 ns. Scratch runs at typ on its extraction
+   with only some of its wiring capacitors kept read 4.087 ns with none, 3.833 ns with those of
+   cmp alone (its coupling to a and c speeds the decision), 4.963 ns with those of x and y, and
+   4.814 ns with those of the logic nets (a, b, c, up, dn, af, bf, EN); at slow on the first
+   committed layout (e3b2b76), 7.444 ns with none and 9.759 ns with the logic's alone. So the
+   logic nodes, driven by
+   0.13 um inverters, and the input loop's nodes carry the loss, mostly through the pin wires
+   that cross the channel. Fixed by placing the logic NMOS under the logic PMOS in signal order
+   and the analog NMOS under the array's centre, where the y and cmp units are, letting a logic
+   net and an analog net share a track where their spans do not meet (12 tracks at 0.7 um),
+   keeping a device's pin wires 0.9 um apart, lining each row's gate bars up next to the
+   channel, and joining the supply rings on Metal1 instead of tracks. Commit e3b2b76 read
+   4.565, 10.457 and 4.209 ns (typ, slow, fast; 188.9 fF of wiring), commit 69c0e58 4.011,
+   9.435 and 3.597 ns (180.0 fF). The slow corner is still 1.13 ns above the schematic. The
+   array's units each have their own drain (1.36 pm2), where the schematic's four-finger sources
+   share theirs, so cmp and y also carry more junction than the schematic.
+
+Quiet tracks between the logic nets not kept
+   Tracks of EN, VDD, af and bf between those of a, b and c cut b from 13.1 to 11.1 fF but
+   raised the delay sum at slow from 9.435 to 9.871 ns (scratch layout): b moves with cmp, and
+   its coupling to cmp on the next track had been speeding the decision. The tracks stay in the
+   order of commit 69c0e58.
+
+End dummies counted by LVS
+   The array's end dummies first had their gate on the pb line and drain and source on VDD.
+   LVS counted them as one more PMOS (14 against 13, parallel devices merged). Their gates are
+   now tied to VDD as well.
+
+First DRC run
+   Units of the pb array at 3.3 um pitch left their pSD 0.26 um apart (pSD.b, 0.31 um); via pads
+   of 0.29 um square are under the minimum area of Metal2 to Metal4 (0.144 um2) where no wire
+   joins them; and the tap PCells of a ring, abutted at its corners, put contacts 0.18 um apart
+   or less (Cnt.b). Fixed with a 3.4 um pitch, 0.29 x 0.5 um pads on the metals inside a via
+   stack, tracks at least 1 um long, and ring sides 0.4 um off the top and bottom pieces,
+   bridged on Metal1.
+
+Cell bench with a weak pb
+   The trigger's own bench first made pb with one 4u/2u diode at 2.5 uA: td_dn read 4.45 ns at
+   typ on the schematic, against 2.25 ns in the macro's schmitt bench. With a diode of 16 units
+   at 40 uA it reads 2.09 ns (delay sum 4.316 against 4.484 ns with the estimated wire loads in
+   the macro's bench). The bias cell holds pb with its loop; the stiff diode stands in for that.
+   The cause in the weak diode's case (the array's gate charge kicking pb at each edge) was not
+   traced further.
+
+Lower threshold and frequency moved by the wiring
+   In the macro's schmitt bench at typ, the schematic without wire loads reads IH2L 9.013 uA and
+   a delay sum of 4.441 ns; the extracted trigger of commit e3b2b76 8.984 uA and 4.731 ns, and
+   that of commit 69c0e58 9.384 uA and 4.132 ns. Code 64 at typ (osc bench) runs at 19.373 MHz
+   on that schematic (19.35 MHz with the estimated wire loads), 19.209 MHz with e3b2b76's
+   extraction and 19.961 MHz with 69c0e58's, still within the 19 to 21 MHz of osc_typ; at slow
+   69c0e58's reads 14.287 MHz, against 14.62 MHz for the schematic with estimated loads. The
+   devices of the two extractions are the same (only the dummies' source areas differ), so the
+   shift comes from the wiring capacitance and its coupling; the cell bench shows it too (vlb
+   0.3540 V for e3b2b76 and 0.3605 V for 69c0e58 against 0.3545 V on the schematic, typ). The
+   path was not traced. Coupling between the logic and cmp moves the trigger's thresholds, so
+   the frequency rests in part on the drawn wiring and is to be read on the extraction.
