@@ -10,7 +10,7 @@ PYTHON ?= python3
 # klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 # drawn cells, each with its own configuration of kind analog
-DRAWN := ilorel_tcap
+DRAWN := ilorel_tcap ilorel_schmitt
 
 .PHONY: all netlists layout pictures stimuli test unit signoff review crossings shares rules
 
@@ -28,6 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 # draw the core cells with the kit's PCells (about a second); build/gds is not committed
 layout:
 	PDK_ROOT=$(PDK_ROOT) PYTHONPYCACHEPREFIX=$(abspath build/pycache) $(KLAYOUT_PYTHON) scripts/draw_core.py build/gds
+	PDK_ROOT=$(PDK_ROOT) PYTHONPYCACHEPREFIX=$(abspath build/pycache) $(KLAYOUT_PYTHON) scripts/draw_schmitt.py build/gds/ilorel_schmitt.gds
 	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds" >&2; exit 1; }; done
 
 # pictures of the drawn cells for the documentation
