@@ -1,6 +1,6 @@
 """Draw the Ilorel Schmitt trigger (ilorel_schmitt) on IHP SG13G2 with the kit's KLayout PCells.
 
-    $PYTHON_EXE scripts/draw_schmitt.py [OUT.gds]     (make layout-schmitt)
+    $PYTHON_EXE scripts/draw_schmitt.py [OUT.gds]     (make layout)
 
 Writes build/gds/ilorel_schmitt.gds by default. The devices and their sizes are those of
 xschem/ilorel_schmitt.sch; this script types out their placement and wiring, nothing else.
