@@ -524,7 +524,53 @@ CLK high on the 0.6 V rail at typical
    period at fast and ends a phase within about 50 ns on a 0.6 V rail at typical and slow is not
    found yet: the ratio of four between the corners leaves no RC that does both. A rail check at
    a higher level (the gate at the upper tap of R, 0.94 V at typical with vr at VREF) would start
-   the time-out earlier but leaves only 80 mV at slow on a 1.08 V rail. Not mended.
+   the time-out earlier but leaves only 80 mV at slow on a 1.08 V rail. Mended by a new time-out
+   (see Ready time-out that shortens as the rail falls).
+
+Time-out switch starved below its resistor's drop
+   A first change kept the switch MT4 between rt and RT, widened it from 2 to 8 um and read rt
+   through a skewed inverter. In a scratch deck of the outbuf alone (trip high, rdy stepped low
+   on a fixed rail), run fell 52 ns after rdy at typical and 96 ns at slow on a 0.6 V rail,
+   against 65 and 116 ns with the old time-out in the same deck. At slow, with rt still at
+   0.54 V, the source of MT4 was at 0.17 V: the drop across RT took the switch into weak
+   inversion, and the discharge, about 1 uA, was set by the switch and not by RT. The switch now
+   has its source on a rail, so its gate sees the whole rail.
+
+Time-out on rhigh shorter than a quarter period at fast
+   With the switch below RT (rhigh, 130 kohm, 0.2 pF gate capacitor) the same deck gave run 31 ns
+   after rdy at typical and 50 ns at slow on a 0.6 V rail, but 9.0 ns at fast on 1.32 V. rhigh
+   moves by +24 % at slow and -24 % at fast and by -2170 ppm/K, so its RC alone differs by a
+   factor of 2 between slow and fast. RT is now about 67 kohm of rppd (+-10 %, +188 ppm/K) into a
+   0.5 pF gate capacitor; in the same arrangement that gave 13.1 ns at fast on 1.32 V and 34 ns at
+   typical and 50 ns at slow on 0.6 V.
+
+Time step collapse with rppd held at the rail
+   That time-out (RT of rppd between rt and the switch, rt held at VDD while rdy was high) met the
+   clean clock rows at typical (CLK off within 0.064 mV, shortest phase 21.26 ns) and slow (0.108
+   mV, 28.98 ns), but the clean clock bench at fast and the start-up bench at typical stopped with
+   'timestep too small' at node vref, at 10.808 us and 5.142 us (signoff sim, scratch build of
+   this circuit), in the middle of a charge phase with rdy high and every node of the time-out
+   still. The same start-up deck with RT as an ideal 67 kohm resistor ran to the end (39 cycles);
+   with CT as a MIM capacitor in place of the gate capacitor it stopped at 1.302 us; the circuit
+   before the change ran to the end (39 cycles, signoff sim of a scratch copy of commit 083b230). The cause is not proven: the new RT was the only
+   resistor of the kit whose two ends sat at the rail with no current through it, while the old
+   rhigh sat at VSS. The time-out now charges rt up from VSS, so both ends of RT sit at VSS while
+   rdy is high.
+
+Ready time-out that shortens as the rail falls
+   The time-out now holds rt at VSS while rdy is high (MT3, 2 um). Once rdy falls, a PMOS switch
+   at VDD (MT4, 4 um, its gate on a buffered copy of rdy) charges CT (10 by 4 um gate capacitor,
+   about 0.5 pF) through RT (rppd 0.5 by 130 um, about 67 kohm), and the inverter MU1/MU2 (a 2 um
+   PMOS against a 0.3 by 0.5 um NMOS) gives rtd, the run latch gate's third input, which falls
+   once rt has risen to about two thirds of a full rail. On a low rail the PMOS is the weaker of
+   the two and the trip falls to a smaller share of the rail, and CT is smaller below the
+   threshold, so the delay shortens as the rail falls. In the scratch deck of the outbuf alone,
+   run fell 27.1, 24.2, 21.6, 19.3 and 18.8 ns after rdy at fast on 1.32, 1.1, 0.9, 0.7 and 0.6 V,
+   21.8, 17.7 and 21.3 ns at typical on 1.2, 0.7 and 0.6 V, and 18.2, 24.3 and 40.4 ns at slow
+   on 1.08, 0.7 and 0.6 V. Two other detectors were tried in that deck and not kept: a strong
+   NMOS against a weak PMOS gave 6.9 ns at fast on 1.32 V, and a plain inverter gave 69 ns at
+   slow on 0.6 V. No current flows at rest. The bench figures are in the README (clean_clock at
+   the three corners).
 
 Trim point found no operating point with EN high
    With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
@@ -576,7 +622,8 @@ Slower simulation
    took 160 s of one core against 112 s before (same number of time points, about 18,000), in a
    scratch copy of the bench.
    The restart delay, the ready time-out, the CLK gate's third input, the ramp hold and the
-   squaring of dr add 16 devices to the outbuf, and the rail check adds 4 to the bias cell.
+   squaring of dr add 16 devices to the outbuf, and the rail check adds 4 to the bias cell. The
+   new ready time-out adds 4 more (the buffer of rdy and the detector).
 
 Drift shares
 ------------

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Output buffer: static CMOS NAND gate and inverter chain (taper 3)} 0 -260 0 0 0.4 0.4 {}
 T {Gated by enl and run, which the latches change only while trip and CLK are low, so a phase in progress finishes and CLK is held low while the oscillator is off} 0 -220 0 0 0.3 0.3 {}
-T {The run latch releases the trigger only 22 to 27 ns after enl and rdy are both high, and a CLK phase is ended once rdy has been low for 17 to 51 ns, so no phase is shorter than a quarter period} 0 -190 0 0 0.3 0.3 {}
+T {The run latch releases the trigger only 22 to 27 ns after enl and rdy are both high, and run falls, ending a CLK phase, once rdy has been low for 18 to 40 ns (scratch deck of the cell alone, rails of 0.6 V to the corner supply), so no phase is shorter than a quarter period} 0 -190 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -140 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -120 0 0 {name=p3 lab=trip}
@@ -353,15 +353,15 @@ C {lab_pin.sym} 2100 310 0 0 {name=l292 lab=VSS}
 C {capa.sym} 2200 280 0 0 {name=Cw12 m=1 value=2f}
 C {lab_pin.sym} 2200 250 0 0 {name=l293 lab=dr}
 C {lab_pin.sym} 2200 310 0 0 {name=l294 lab=VSS}
-T {run latch gate, third input: rt low opens the latch, so run falls and the trigger returns to rest} 600 3600 0 0 0.25 0.25 {}
+T {run latch gate, third input: rtd low opens the latch, so run falls and the trigger returns to rest} 600 3600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3700 0 0 {name=MH7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 3700 0 0 {name=l309 lab=rt}
+C {lab_pin.sym} 580 3700 0 0 {name=l309 lab=rtd}
 C {lab_pin.sym} 620 3670 0 1 {name=l310 lab=VDD}
 C {lab_pin.sym} 620 3700 0 1 {name=l311 lab=VDD}
 C {lab_pin.sym} 620 3730 0 1 {name=l312 lab=gr}
 T {same as the other gr inputs} 600 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=MH8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 3900 0 0 {name=l313 lab=rt}
+C {lab_pin.sym} 580 3900 0 0 {name=l313 lab=rtd}
 C {lab_pin.sym} 620 3870 0 1 {name=l314 lab=hs2}
 C {lab_pin.sym} 620 3900 0 1 {name=l315 lab=VSS}
 C {lab_pin.sym} 620 3930 0 1 {name=l316 lab=VSS}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1080 3700 0 0 {name=l317 lab=dr}
 C {lab_pin.sym} 1120 3670 0 1 {name=l318 lab=VSS}
 C {lab_pin.sym} 1120 3700 0 1 {name=l319 lab=VSS}
 C {lab_pin.sym} 1120 3730 0 1 {name=l320 lab=VSS}
-T {ready time-out: rt follows rdy up at once and down 17 ns (fast, 1.32 V) to 51 ns (slow, 0.8 V) later} 0 4160 0 0 0.25 0.25 {}
+T {ready time-out: rt is held at VSS while rdy is high; once rdy falls, MT4 charges CT through RT, and rtd falls when rt crosses the skewed inverter MU1/MU2. Run falls 18 to 27 ns after rdy at fast, 18 to 22 ns at typical and 18 to 40 ns at slow, over rails of 0.6 V to the corner supply} 0 4160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 4200 0 0 {name=l321 lab=rdy}
 C {lab_pin.sym} 20 4170 0 1 {name=l322 lab=VDD}
@@ -383,28 +383,39 @@ C {lab_pin.sym} -20 4400 0 0 {name=l325 lab=rdy}
 C {lab_pin.sym} 20 4370 0 1 {name=l326 lab=rn}
 C {lab_pin.sym} 20 4400 0 1 {name=l327 lab=VSS}
 C {lab_pin.sym} 20 4430 0 1 {name=l328 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4200 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 4200 0 0 {name=l329 lab=rn}
-C {lab_pin.sym} 320 4170 0 1 {name=l330 lab=VDD}
-C {lab_pin.sym} 320 4200 0 1 {name=l331 lab=VDD}
-C {lab_pin.sym} 320 4230 0 1 {name=l332 lab=rt}
-T {charges rt within 1 ns} 300 4260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4400 0 0 {name=MT4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4400 0 0 {name=l333 lab=rn}
-C {lab_pin.sym} 320 4370 0 1 {name=l334 lab=rt}
-C {lab_pin.sym} 320 4400 0 1 {name=l335 lab=VSS}
-C {lab_pin.sym} 320 4430 0 1 {name=l336 lab=rs}
-T {switch, wide enough that RT sets the delay on a low rail} 300 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 4400 0 0 {name=RT w=0.5u l=45u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 4370 0 0 {name=l337 lab=rs}
-C {lab_pin.sym} 600 4430 0 0 {name=l338 lab=VSS}
-T {about 130 kohm; rhigh for density, its spread only moves the delay} 640 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4400 0 0 {name=CT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 4200 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 4200 0 0 {name=l431 lab=rn}
+C {lab_pin.sym} 220 4170 0 1 {name=l432 lab=VDD}
+C {lab_pin.sym} 220 4200 0 1 {name=l433 lab=VDD}
+C {lab_pin.sym} 220 4230 0 1 {name=l434 lab=rp}
+T {inverter, a buffered copy of rdy for the two switches} 200 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4400 0 0 {name=MT6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 4400 0 0 {name=l435 lab=rn}
+C {lab_pin.sym} 220 4370 0 1 {name=l436 lab=rp}
+C {lab_pin.sym} 220 4400 0 1 {name=l437 lab=VSS}
+C {lab_pin.sym} 220 4430 0 1 {name=l438 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4200 0 0 {name=MT4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 4200 0 0 {name=l329 lab=rp}
+C {lab_pin.sym} 420 4170 0 1 {name=l330 lab=VDD}
+C {lab_pin.sym} 420 4200 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 420 4230 0 1 {name=l332 lab=rs}
+T {switch above RT with its source at VDD, so its gate sees the whole rail; with a switch between RT and rt, on a 0.6 V rail at slow, the drop across RT took it into weak inversion and it set the delay} 400 4260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4400 0 0 {name=MT3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4400 0 0 {name=l333 lab=rp}
+C {lab_pin.sym} 420 4370 0 1 {name=l334 lab=rt}
+C {lab_pin.sym} 420 4400 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 420 4430 0 1 {name=l336 lab=VSS}
+T {holds rt at VSS while rdy is high and empties CT within a few ns once rdy is back, so the time-out is re-armed at once} 400 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 4300 0 0 {name=RT w=0.5u l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 4270 0 0 {name=l337 lab=rs}
+C {lab_pin.sym} 700 4330 0 0 {name=l338 lab=rt}
+T {about 67 kohm of rppd: its +-10 % spread and +188 ppm/K keep the delay ratio between slow and fast near 1.2, where rhigh (+-24 %, -2170 ppm/K) made it 2; both ends sit at VSS while rdy is high} 740 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4400 0 0 {name=CT l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 4400 0 0 {name=l339 lab=rt}
 C {lab_pin.sym} 920 4370 0 1 {name=l340 lab=VSS}
 C {lab_pin.sym} 920 4400 0 1 {name=l341 lab=VSS}
 C {lab_pin.sym} 920 4430 0 1 {name=l342 lab=VSS}
-T {gate capacitor, about 0.2 pF} 900 4460 0 0 0.2 0.2 {}
+T {gate capacitor, about 0.5 pF in inversion; it is smaller below the threshold, so on a low rail, where the trip is lower, the delay is shorter} 900 4460 0 0 0.2 0.2 {}
 C {capa.sym} 2300 280 0 0 {name=Cw13 m=1 value=2f}
 C {lab_pin.sym} 2300 250 0 0 {name=l343 lab=rt}
 C {lab_pin.sym} 2300 310 0 0 {name=l344 lab=VSS}
@@ -448,3 +459,19 @@ C {lab_pin.sym} 1680 3900 0 0 {name=l383 lab=drb}
 C {lab_pin.sym} 1720 3870 0 1 {name=l384 lab=drs}
 C {lab_pin.sym} 1720 3900 0 1 {name=l385 lab=VSS}
 C {lab_pin.sym} 1720 3930 0 1 {name=l386 lab=VSS}
+T {time-out detector: rtd falls once rt has risen to about two thirds of a 1.2 V rail (strong PMOS, weak NMOS), and to a smaller share of a low rail, where the PMOS is weaker, so the delay shortens as the rail falls} 0 4660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4700 0 0 {name=MU1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4700 0 0 {name=l401 lab=rt}
+C {lab_pin.sym} 20 4670 0 1 {name=l402 lab=VDD}
+C {lab_pin.sym} 20 4700 0 1 {name=l403 lab=VDD}
+C {lab_pin.sym} 20 4730 0 1 {name=l404 lab=rtd}
+T {strong, so the trip sits high on a full rail} 0 4760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4900 0 0 {name=MU2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4900 0 0 {name=l405 lab=rt}
+C {lab_pin.sym} 20 4870 0 1 {name=l406 lab=rtd}
+C {lab_pin.sym} 20 4900 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 20 4930 0 1 {name=l408 lab=VSS}
+T {weak; off while rdy is high and rt is at VSS, and MU1 off once rt is at VDD, so no current flows at rest} 0 4960 0 0 0.2 0.2 {}
+C {capa.sym} 2400 280 0 0 {name=Cw14 m=1 value=2f}
+C {lab_pin.sym} 2400 250 0 0 {name=l417 lab=rtd}
+C {lab_pin.sym} 2400 310 0 0 {name=l418 lab=VSS}
