@@ -569,8 +569,13 @@ Ready time-out that shortens as the rail falls
    21.8, 17.7 and 21.3 ns at typical on 1.2, 0.7 and 0.6 V, and 18.2, 24.3 and 40.4 ns at slow
    on 1.08, 0.7 and 0.6 V. Two other detectors were tried in that deck and not kept: a strong
    NMOS against a weak PMOS gave 6.9 ns at fast on 1.32 V, and a plain inverter gave 69 ns at
-   slow on 0.6 V. No current flows at rest. The bench figures are in the README (clean_clock at
-   the three corners).
+   slow on 0.6 V. No current flows at rest. A low pulse of rdy shorter than the time-out, 4 ns
+   before the next fall, left the next time-out whole (27.1 ns at fast on 1.32 V, 19.3 ns on
+   0.7 V), since MT3 empties CT within a few ns. In a scratch copy of the clean clock bench at
+   typical with more nodes saved (same figures as the bench: 0.064 mV, 21.26 ns), rdy fell at
+   12.393 us with the rail at 0.68 V as before, rtd fell 14.6 ns later, run 20.9 ns later, and CLK
+   fell at 12.418 us, 20 ns after the rail passed 0.65 V, against 12.476 us before. The rows
+   then held at the three corners (clean_clock, typ, slow and fast, commit 082d61e).
 
 Trim point found no operating point with EN high
    With the latches, the ready comparator and the rhigh units in place, the trim bench at typ
