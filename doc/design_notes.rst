@@ -551,8 +551,9 @@ Time step collapse with rppd held at the rail
    'timestep too small' at node vref, at 10.808 us and 5.142 us (signoff sim, scratch build of
    this circuit), in the middle of a charge phase with rdy high and every node of the time-out
    still. The same start-up deck with RT as an ideal 67 kohm resistor ran to the end (39 cycles);
-   with CT as a MIM capacitor in place of the gate capacitor it stopped at 1.302 us; the circuit
-   before the change ran to the end (39 cycles, signoff sim of a scratch copy of commit 083b230). The cause is not proven: the new RT was the only
+   with CT as a MIM capacitor in place of the gate capacitor it stopped at 1.302 us (both plain
+   ngspice on the bench's deck); the circuit before the change ran to the end (39 cycles, signoff
+   sim of a scratch copy of commit 083b230). The cause is not proven: the new RT was the only
    resistor of the kit whose two ends sat at the rail with no current through it, while the old
    rhigh sat at VSS. The time-out now charges rt up from VSS, so both ends of RT sit at VSS while
    rdy is high.
