@@ -25,10 +25,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-# draw the core cells with the kit's PCells (about a second); build/gds is not committed
+# draw the core cells, both from one script, with the kit's PCells (about a second); build/gds
+# is not committed
 layout:
 	PDK_ROOT=$(PDK_ROOT) PYTHONPYCACHEPREFIX=$(abspath build/pycache) $(KLAYOUT_PYTHON) scripts/draw_core.py build/gds
-	PDK_ROOT=$(PDK_ROOT) PYTHONPYCACHEPREFIX=$(abspath build/pycache) $(KLAYOUT_PYTHON) scripts/draw_schmitt.py build/gds/ilorel_schmitt.gds
 	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "no build/gds/$$c.gds" >&2; exit 1; }; done
 
 # pictures of the drawn cells for the documentation

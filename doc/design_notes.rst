@@ -930,9 +930,10 @@ Wiring at vcap three times the estimate
 Schmitt trigger layout
 ----------------------
 
-The Schmitt trigger is drawn by scripts/draw_schmitt.py (``make layout``) from the kit's
-PCells; its own configuration, signoff/ilorel_schmitt.toml, holds the trigger's delay sum at the
-oscillator's slope (benches/schmitt_delay.sp, the cell alone) to at most 12.5 ns. Figures below
+The Schmitt trigger is drawn by scripts/draw_core.py (``make layout``), the script that draws
+the timing capacitor cell, from the kit's PCells; its own configuration,
+signoff/ilorel_schmitt.toml, holds the trigger's delay sum at the oscillator's slope
+(benches/schmitt_delay.sp, the cell alone) to at most 12.5 ns. Figures below
 are from ``signoff sim signoff/ilorel_schmitt.toml schmitt_delay`` at the named corner, on the
 schematic without wire loads (``--schematic``) or on the extracted cell of the named layout.
 Schematic: 4.316 ns at typ, 8.306 ns at slow, 4.387 ns at fast.
