@@ -894,8 +894,43 @@ Off-state operating point singular in some mismatch samples
    the two samples stay unmeasured under the range_high_mc row, which misses in every sample that
    runs. The DAC's nodes that float with EN low are the place to mend it.
 
+Extracted trigger and the range at fast
+   With both drawn cells extracted in the macro's runs (commit f1a40df), code 64 at typ ran at
+   19.79 MHz (osc) and code 0 at fast at 20.11 MHz (codes, range_low missed), and the ends bench at
+   fast put code 0 at 20.20 to 21.03 MHz in the ten samples that ran, every one above 20 MHz; sample
+   9 found no operating point from the running macro's preset. The extracted trigger is faster than
+   its schematic (delay sum 4.13 against 4.44 ns at typ) and its wiring moves its thresholds (IH2L
+   9.38 against 9.01 uA, schmitt bench, typ): code 0 at fast over code 64 at typ went from 1.006
+   on the schematic to 1.016, and the mismatch samples of code 0 at fast lay 0.4 to 4.6 % above
+   their nominal against -2.9 to +3.6 % on the schematic. An earlier drawing of the trigger
+   (commit e3b2b76, no track of b beside cmp) gave 19.04 MHz at typ and 19.35 MHz at fast, the same
+   ratio, and its samples 19.31 to 20.15 MHz (nine samples). Folds of the DAC 1.08 times stronger
+   (below) and a timing capacitor 3.2 % larger (19.2 um units) would put code 64 at typ near
+   19.1 MHz, but sample 3 at fast still ran at 20.06 MHz (ends bench, the first three samples).
+   Every run here is ``signoff sim signoff/ilorel.toml BENCH --corner CORNER`` with the layout
+   keys. The extractions are therefore not simulated in signoff/ilorel.toml yet; the trigger's
+   process spread and its mismatch spread, both larger once drawn, are what must shrink.
+
+Trim span widened about code 64
+   The ends bench at fast put code 0 of three of 16 schematic samples above 20 MHz (Trim DAC, Code
+   0 past 20 MHz at fast in a new draw of samples). The DAC's three folds (MNID and MNIDC, MNIC and
+   MNICC, MNC and MNCC) now run 1.08 times the plain ratios, so every code's DAC share is 1.08
+   times larger: with both cells extracted, code 0 at typ fell from 16.26 to 15.86 MHz, code 127 rose
+   from 23.96 to 24.22 MHz, code 64 moved from 19.79 to 19.64 MHz, and the largest step grew from
+   0.310 to 0.336 % at typ and to 0.346 % at fast (codes and osc benches, typ and fast, on commit
+   f1a40df with the change). Code 0 at fast thus moves 2.5 % and code 64 at typ 0.8 %, at the cost
+   of 8 % larger steps.
+
 Benches
 -------
+
+Range benches from the running macro's operating point not kept
+   The ends and carries benches were moved to start from the operating point of the running macro
+   (benches/running_start.spice, no transient fallback), which cut about a third of each run.
+   Each then lost a sample to that operating point: the ends bench at fast with both drawn cells
+   extracted (sample 9, commit f1a40df), and the carries bench at typ with the DAC's folds at 1.08
+   times (sample 3, no operating point after gmin and source stepping). Both start from EN low
+   again, whose operating point every sample has found, and keep the waits of the codes bench.
 
 Osc bench at fast stopped with "timestep too small"
    The second enable transient (code 8) at the fast corner stopped at 3.9 us, with the reference

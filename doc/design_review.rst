@@ -153,10 +153,11 @@ table.
      - Enable latch open only while CLK is low; a run latch holds the trigger at rest until the
        bias is ready.
      - clean_clock bench, rows clean_clock_phase, clean_clock_off and clean_clock_partial at
-       every corner. State: a restart delay, a ready time-out and a rail check on the ready
-       comparator met clean_clock_phase (21.26, 28.99 and 19.12 ns) and clean_clock_partial at
-       every corner, and clean_clock_off at slow and fast; at typ CLK still reaches 635.5 mV on the
-       sag (clean_clock, each corner, circuit of commit b87289d); listed in signoff/pending.
+       every corner. State: a restart delay, a ready time-out that charges 0.5 pF through 67 kohm
+       of rppd from a switch at VDD and is read by a skewed inverter, and a rail check on the
+       ready comparator met all three rows at every corner (shortest phase 21.26, 28.99 and
+       19.12 ns; CLK off at 0.064, 0.108 and 0.061 mV; no partial pulse; clean_clock, each
+       corner, commit 082d61e).
    * - T6
      - With a common-gate input an I0 source sets the upper threshold at I1 - I0.
      - Medium

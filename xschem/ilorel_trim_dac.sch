@@ -6,7 +6,7 @@ S {}
 E {}
 T {Trim DAC: 7-bit binary PMOS current steering on a driven gate line, folded and cascoded output mirrors} 0 -420 0 0 0.4 0.4 {}
 T {Unit: sg13_lv_pmos 0.3u/70u at 40 nA, gm/I about 4.5/V, sigma(dI/I) = 0.23 % typ, 0.24 % slow (2.2 mV.um on Vt, 0.33 %.um on mobility); every bit is 0.3u fingers} 0 -380 0 0 0.25 0.25 {}
-T {ic_add = 20 nA x (code + 2), id_add = 60 nA x (code + 2), i0_add = 40 nA x (129 - code): two units stand in each sum} 0 -340 0 0 0.25 0.25 {}
+T {ic_add = 21.6 nA x (code + 2), id_add = 64.8 nA x (code + 2), i0_add = 43.2 nA x (129 - code): two units stand in each sum; the folds run 1.08 times the plain ratios, which widens the trim span about code 64 so that code 0 at fast stays below 20 MHz under mismatch} 0 -340 0 0 0.25 0.25 {}
 T {Two feedback loops: the line loop (MREF, MNE, MND; dac_line_loop) and the id_add regulator (MRA, MRB; dac_reg_loop). No latch, no timed boost; every node is driven with EN low.} 0 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=VSS}
@@ -255,25 +255,25 @@ C {lab_pin.sym} 420 1070 0 1 {name=lMDT_d lab=tm}
 C {lab_pin.sym} 420 1100 0 1 {name=lMDT_b lab=VSS}
 C {lab_pin.sym} 420 1130 0 1 {name=lMDT_s lab=VSS}
 T {true sum diode, four 1u fingers} 380 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MNID l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MNID l=0.5u w=6.48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1100 0 0 {name=lMNID_g lab=t}
 C {lab_pin.sym} 820 1070 0 1 {name=lMNID_d lab=idm}
 C {lab_pin.sym} 820 1100 0 1 {name=lMNID_b lab=VSS}
 C {lab_pin.sym} 820 1130 0 1 {name=lMNID_s lab=VSS}
-T {id_add: six fingers, 1.5 of the true sum} 780 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MNIDC l=0.5u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {id_add: six 1.08u fingers, 1.62 of the true sum (1.5 x 1.08)} 780 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MNIDC l=0.5u w=6.48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=lMNIDC_g lab=grc}
 C {lab_pin.sym} 1220 1070 0 1 {name=lMNIDC_d lab=id_add}
 C {lab_pin.sym} 1220 1100 0 1 {name=lMNIDC_b lab=VSS}
 C {lab_pin.sym} 1220 1130 0 1 {name=lMNIDC_s lab=idm}
 T {id_add regulated cascode} 1180 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MNIC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MNIC l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=lMNIC_g lab=t}
 C {lab_pin.sym} 1620 1070 0 1 {name=lMNIC_d lab=icn}
 C {lab_pin.sym} 1620 1100 0 1 {name=lMNIC_b lab=VSS}
 C {lab_pin.sym} 1620 1130 0 1 {name=lMNIC_s lab=VSS}
-T {ic fold: two fingers, half the true sum} 1580 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MNICC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ic fold: two 1.08u fingers, 0.54 of the true sum (0.5 x 1.08)} 1580 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1100 0 0 {name=MNICC l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1100 0 0 {name=lMNICC_g lab=vcn}
 C {lab_pin.sym} 2020 1070 0 1 {name=lMNICC_d lab=pc}
 C {lab_pin.sym} 2020 1100 0 1 {name=lMNICC_b lab=VSS}
@@ -353,13 +353,13 @@ C {lab_pin.sym} 420 1670 0 1 {name=lMDC_d lab=cm}
 C {lab_pin.sym} 420 1700 0 1 {name=lMDC_b lab=VSS}
 C {lab_pin.sym} 420 1730 0 1 {name=lMDC_s lab=VSS}
 T {complement sum diode, four 4u/2u fingers: long for matching at code 0} 380 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=2u w=8.64u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1700 0 0 {name=lMNC_g lab=c}
 C {lab_pin.sym} 820 1670 0 1 {name=lMNC_d lab=i0n}
 C {lab_pin.sym} 820 1700 0 1 {name=lMNC_b lab=VSS}
 C {lab_pin.sym} 820 1730 0 1 {name=lMNC_s lab=VSS}
-T {i0 fold: two 4u/2u fingers, half the complement sum} 780 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=MNCC l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {i0 fold: two 4.32u/2u fingers, 0.54 of the complement sum (0.5 x 1.08)} 780 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=MNCC l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1700 0 0 {name=lMNCC_g lab=vcn}
 C {lab_pin.sym} 1220 1670 0 1 {name=lMNCC_d lab=p0}
 C {lab_pin.sym} 1220 1700 0 1 {name=lMNCC_b lab=VSS}

@@ -26,10 +26,27 @@ stays at 50 % at every code.
 |---|---|---|
 | ilorel_bias | xschem | five-transistor NMOS-input OTA forcing VREF across four rppd and rhigh units, start-up branch, ready comparator with a rail check, power-down |
 | ilorel_trim_dac | xschem | 7-bit binary-weighted PMOS current steering between true and complement sums, gate line held by a class-AB loop, regulated cascode on id_add |
-| ilorel_schmitt | xschem | flipped-voltage-follower input holding Vx, cascoded copy of the shunt current, I1 and switched I0, transimpedance comparator |
-| ilorel_tcap | xschem | four cap_cmim units, steered Ic source and Id sink with dump loads, EN reset |
+| ilorel_schmitt | xschem; drawn (scripts/draw_core.py) | flipped-voltage-follower input holding Vx, cascoded copy of the shunt current, I1 and switched I0, transimpedance comparator |
+| ilorel_tcap | xschem; drawn (scripts/draw_core.py) | four cap_cmim units, steered Ic source and Id sink with dump loads, EN reset |
 | ilorel_outbuf | xschem | enable and run latches, restart delay and ready time-out, gated NAND and inverter chain |
 | ilorel | SPICE | top level, spice/ilorel.spice |
+
+## Layout
+
+The timing capacitor and the Schmitt trigger are drawn with the kit's PCells by one KLayout Python
+script, scripts/draw_core.py (`make layout`): matched current sources as interdigitated or
+common-centroid arrays with dummies, a unit-cell array of four MIM capacitors, tap rings and
+substrate ties, and every port labelled on metal in the top cell. Each passes the kit's KLayout
+DRC, LVS and capacitance extraction in its own configuration (signoff/ilorel_tcap.toml,
+signoff/ilorel_schmitt.toml, each with one row on the block alone). signoff/ilorel.toml still
+simulates their schematics: with the extracted cells, code 0 at fast ran past 20 MHz in most
+mismatch samples while code 64 at typ stayed near 19 MHz, so the range rows and osc_typ could not
+both hold (design notes, Extracted trigger and the range at fast; signoff/pending). The drawn
+cells' schematics carry no estimated wire loads (LVS takes no ideal elements); the bias cell, the
+trim DAC and the output cell are not drawn and keep theirs.
+
+![timing capacitor](doc/img/ilorel_tcap.png)
+![Schmitt trigger](doc/img/ilorel_schmitt.png)
 
 ## Ports
 
@@ -43,43 +60,57 @@ stays at 50 % at every code.
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads: no layout is drawn yet, so
-no figure is from an extracted netlist. The range, carry and trim figures come from the whole
-`signoff run signoff/ilorel.toml` of a CI run on the previous release (2026-12-25), which was
-stopped once those benches had run; the trim figures come from whole trim runs at each corner on
-this release; the others come
-from `signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs of the named bench on the same
-circuit, except where the last column says otherwise. Each run uses the row's own supply and
-temperature, and the mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V,
-27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at
-1.2 V and 27 C at each corner's process. Every row not met is listed, with its reason, in
-signoff/pending.
+The table below is from the schematics. The drawn cells' schematics carry no estimated wire loads
+(LVS takes no ideal elements); the other cells keep theirs. Figures marked "this release" come from
+`signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs of the named bench on the circuit of
+this release (the DAC's folds at 1.08 times their plain ratios, the rppd ready time-out); the
+clean-clock figures come from the same runs on the circuit just before the fold change, which
+touched only the DAC; the others name an earlier circuit or the CI run of an earlier release
+(2026-12-25, stopped once the range, carry and trim benches had run). Each run uses the row's own
+supply and temperature, and the mismatch figures are fixed-seed samples. The corners are typ (tt,
+1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows
+run at 1.2 V and 27 C at each corner's process. Every row not met is listed, with its reason, in
+signoff/pending, and the CI run of this release prints every row.
 
 | Row | Limit | typ | slow | fast | Bench and run |
 |---|---|---|---|---|---|
-| osc_typ: code 64 | 19 to 21 MHz | 19.35 | | | osc |
-| osc: code 64 | 15 to 26 MHz | 19.35 | 14.62 (missed) | 21.70 | osc, with the clean-clock changes (typ and slow before the squaring of dr) |
-| duty (codes 64 and 8) | 45 to 55 % | 48.56 to 48.77 | 48.61 to 48.62 | 47.84 to 48.06 | osc, same runs |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0026 to 0.0045 | 0.0013 to 0.0020 | 0.0013 to 0.0048 | osc, same runs |
-| supply_current | at most 200 uA | 178.0 | | | osc, same runs |
-| range_low: code 0 | at most 20 MHz | 15.89 | 12.99 | 19.46 | codes, CI run |
-| range_high: code 127 | at least 20 MHz | 23.42 | 19.03 (missed) | 28.71 | codes, CI run |
-| step | at most 0.4 % | 0.316 | 0.314 | 0.313 | codes, CI run |
-| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.81 to 19.82 | ends |
-| range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.49 to 19.54 (missed) | | ends, CI run |
-| step_mc: carries, 16 samples | at most 0.4 % | 0.292 to 0.359 | | | carries |
+| osc_typ: code 64 | 19 to 21 MHz | 19.33 | | | osc, this release |
+| osc: code 64 | 15 to 26 MHz | 19.33 | 14.62 (missed) | 21.70 | osc; slow and fast before the fold change and the new time-out |
+| duty (codes 64 and 8) | 45 to 55 % | 49.00 to 49.32 | 48.61 to 48.62 | 47.84 to 48.06 | osc, same runs |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0015 to 0.0019 | 0.0013 to 0.0020 | 0.0013 to 0.0048 | osc, same runs |
+| supply_current | at most 200 uA | 178.6 | | | osc, this release |
+| range_low: code 0 | at most 20 MHz | 15.89 | 12.99 | 19.13 | codes; fast this release, typ and slow CI run of the earlier release |
+| range_high: code 127 | at least 20 MHz | 23.42 | 19.03 (missed) | 29.18 | codes, same runs |
+| step | at most 0.4 % | 0.316 | 0.314 | 0.341 | codes, same runs |
+| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.54 to 19.83 | ends, this release |
+| range_high_mc: code 127, 16 samples | at least 20 MHz | | 17.94 to 19.44 (missed) | | ends, before the fold change, with the extracted timing capacitor |
+| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.350 (samples 1 to 3); 0.292 to 0.359 (16 samples, earlier circuit) | | | carries |
 | trim_error | within 0.5 % | +0.036 (code 75) | -4.84 at code 127 (missed) | +0.079 (code 9) | trim, signoff sim at each corner with the running-macro start, before the clean-clock changes |
 | drift | within 2 % | -6.47 to +1.31 (missed) | -8.88 to +2.50 (missed) | -9.75 to +2.04 (missed) | trim, same runs |
-| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup; 29 without mismatch with the clean-clock changes |
-| input_pm | at least 45 deg | | 70.4 | | input_loop |
-| startup_settle (project) | at most 1 % | | 0.0006 to 0.0237 | | startup_settle, with the clean-clock changes |
-| schmitt_delay_change (project) | at most 0.16 ns | 1.24 (missed; delay sum 4.49 ns) | | | schmitt, before the clean-clock changes |
-| clean_clock_phase (project) | at least 12.5 ns | 21.26 | 28.99 | 19.12 | clean_clock, with the restart delay, time-out and rail check |
-| clean_clock_off (project) | within 60 mV | 635.5 (missed) | 0.11 | 0.06 | clean_clock, same circuit |
+| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup, earlier circuit; 29 without mismatch with the new time-out |
+| input_pm | at least 45 deg | | 70.4 | | input_loop, earlier circuit |
+| startup_settle (project) | at most 1 % | 0.0059 to 0.107 | 0.0006 to 0.0211 | | startup_settle, with the new time-out |
+| schmitt_delay_change (project) | at most 0.16 ns | 1.22 (missed; delay sum 4.44 ns) | | | schmitt, the trigger's schematic without wire loads |
+| clean_clock_phase (project) | at least 12.5 ns | 21.26 | 28.99 | 19.12 | clean_clock, with the restart delay, the rppd time-out and the rail check |
+| clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.061 | clean_clock, same circuit |
 | clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same circuit |
-| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.0 | 84.2, 55.8 | 86.0, 57.2 | dac_line_loop, dac_reg_loop, before the DAC's complement-path change |
-| dac_supply (project) | at most 20 uA | 17.15 | | | dac_settle, before the DAC's complement-path change |
+| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop (earlier circuit), dac_reg_loop (this release) |
+| dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle, this release |
+| dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc, this release |
 | bias_pm, bias_pm_mc | at least 45 deg | 66.1 | 63.9; 16 samples 62.97 to 64.19 | 70.1 | bias_loop, with the ready comparator and the first DAC |
+
+Extracted figures (capacitance only) are not signed off yet; they come from the drawn cells' own
+configurations and from `signoff sim` runs of signoff/ilorel.toml with both cells' layout keys on
+commit f1a40df, before the DAC's fold change (design notes, Extracted trigger and the range at
+fast):
+
+| Figure | typ | slow | fast | Bench and run |
+|---|---|---|---|---|
+| tcap_c: capacitance at vcap (project row, 1.9 to 2.5 pF) | 2.23 | 2.44 | 2.03 | signoff run signoff/ilorel_tcap.toml |
+| schmitt_delay_sum: trigger alone (project row, at most 12.5 ns) | 4.01 | 9.44 | 3.60 | signoff run signoff/ilorel_schmitt.toml |
+| code 64 with both cells extracted | 19.79 MHz | | | osc |
+| code 0 and code 127 with both cells extracted | 16.26, 23.96 MHz | | 20.11 (past 20 MHz), 29.79 MHz | codes |
+| code 0 under mismatch with both cells extracted | | | 20.20 to 21.03 MHz (10 samples) | ends |
 
 Not run on this release: the noise bench (jitter, stretch), the planted start-up fault, and the
 rows above that name an earlier circuit. The model, the trim logic, its co-simulation and its flow
@@ -100,7 +131,7 @@ whole `signoff run` was not run after these changes.
 |---|---|---|---|---|---|
 | trim | 3 corners, 15 points each | about 2,100 so far (stopped after 10 to 13 points) | about 930 (CPU of its points) | 104 so far | 47 |
 | ends | 16 samples at fast, 16 at slow | 167 | 167 (unchanged) | 89 | 89 |
-| carries | 16 samples at typ | 207 | about 175 | 55 | 47 |
+| carries | 16 samples at typ | 207 | 207 (back to the start from EN low) | 55 | 55 |
 | codes | 3 corners | 728 | 728 (unchanged) | 36 | 36 |
 | startup | 16 samples at slow | not read | about 125 (unchanged) | about 33 | about 33 |
 
@@ -118,19 +149,17 @@ against 906 s for those four runs, and found every operating point on the 16 sam
 but at fast the operating point of code 127 failed on samples 6 and 8, so it was not kept
 (design notes, Enable and output).
 
-Carries: the run now starts from that operating point at code 15, measured after eight periods,
-and steps to code 16 at 1 us in place of 2 us; the later codes keep their steps and waits. On
-sample 1 every code read within 0.002 % of the old deck and the largest step 0.3452 % against
-0.3458 %; on sample 2 within 0.001 %, and 0.3234 % against 0.3230 %. Two runs of the new deck
-took 422 and 437 s against 511 and 497 s for the old deck on the same machine. At typ without
-mismatch, the new deck read codes 15 to 64 within 0.003 % of the codes bench. Its operating point
-at code 15 converged on all 16 samples (a 2 ns run of the same start, signoff sim).
+Carries: a deck that started from that operating point at code 15 and stepped to code 16 at 1 us
+read every code within 0.002 % of the old deck on samples 1 and 2 and took about 15 % less, but
+once the DAC's folds ran 1.08 times their plain ratios it found no operating point on sample 3 at
+typ, so the bench starts from EN low again (design notes, Range benches from the running macro's
+operating point not kept).
 
 Codes, startup and the other benches are unchanged. Stopping the start-up bench at 5.0 us in
 place of 5.5 us counted the same cycles on samples 1 and 2 (29 and 28) and saved about 6 % a run,
 but every run then ends on a failed measure; not kept. Samples 1 and 2 of the start-up bench took
 163 and 180 s here, about 125 s in CI at the ratio that the ends bench showed between this
-machine and CI (226 s against 167 s). The five benches of the table come to about 252
+machine and CI (226 s against 167 s). The five benches of the table come to about 260
 core-minutes after the changes, against 317 before with the trim bench only partly run (its
 stopped corners had spent 104 core-minutes on 10 to 13 of their 15 points). The rest of the run
 (osc, clean_clock, startup_settle, the fault's osc run, and the block benches) was not timed
@@ -152,7 +181,9 @@ You need ngspice 45, xschem, Python 3 with pytest and the klayout module, the IH
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics and runs the main bench (osc) at typical |
-| `make test` | what CI runs: netlists, the pytest suite, `signoff run signoff/ilorel.toml` whole, then prints signoff/pending |
+| `make test` | what CI runs: netlists, the layout, the pytest suite, `make rules` on each drawn cell, `signoff run` on each drawn cell's configuration (signoff/ilorel_tcap.toml, signoff/ilorel_schmitt.toml) and on signoff/ilorel.toml whole, then prints signoff/pending |
+| `make layout` | draws the timing capacitor and the Schmitt trigger from the kit's PCells with scripts/draw_core.py into build/gds (a few seconds; the GDS is not committed) |
+| `make pictures` | renders doc/img/ilorel_tcap.png and doc/img/ilorel_schmitt.png from the drawn cells (scripts/layout_png.py) |
 | `make stimuli` | types out the trim-bit sources of the range benches (benches/*_bits.spice) |
 | `make review` or `make crossings` | runs the design review benches at the corners, temperatures and supplies of the review, and each block's shortest bench at the crossings of review/crossings.toml (slow with a high supply, fast and hot with a low supply, slow transistors with fast passives and the reverse), and writes Design review runs (doc/review_runs.rst), failures included |
 | `make shares` | trims at each corner and measures each block's share of the drift at 85 C with 1.08 V and at 0 C with 1.32 V (scripts/drift_shares.py), and writes Drift shares (doc/drift_shares.rst); about 33 settled points a corner |
