@@ -31,7 +31,8 @@ ven ensrc 0 pwl(0 0 1u {vdd}
 ren ensrc en 1k
 
 .control
-option reltol=1e-3
+* the configuration's reltol of 1e-4: with 1e-3 the fast corner stopped on "timestep too small"
+* at vref (design notes, Benches)
 save v(clk) v(vdd) v(en) v(xosc.enl) v(xosc.run)
 tran 0.1n 13.2u
 

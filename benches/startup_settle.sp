@@ -10,7 +10,8 @@ rsup vsrc vdd 0.5
 ren vdd en 1k
 
 .control
-option reltol=1e-3
+* the configuration's reltol of 1e-4: with 1e-3 the fast corner stopped on "timestep too small"
+* at vref (design notes, Benches)
 save v(clk)
 let pass = 0
 repeat 2

@@ -924,6 +924,17 @@ Trim span widened about code 64
 Benches
 -------
 
+Clean clock and start-up settle benches stopped at fast with a loose tolerance
+   Both benches set reltol to 1e-3 for themselves. In the CI run on commit bbe9a04, the clean
+   clock bench at fast stopped with "timestep too small" at 10.14 us and the start-up settle
+   bench at fast at 2.61 us, both with vref named. In signoff sim runs of one bench at fast, the
+   start-up settle bench stopped with the rppd ready time-out with or without the DAC's 1.08 folds
+   and ran with the earlier time-out, while the clean clock bench stopped with the 1.08 folds
+   under either time-out and ran without them: no one block was the cause. With the
+   configuration's reltol of 1e-4 both ran to the end on the circuit of commit bbe9a04 (clean
+   clock at fast 19.03 ns, 0.060 mV, no partial pulse; start-up settle at fast 0.0031 %), so the
+   benches no longer loosen the tolerance.
+
 Range benches from the running macro's operating point not kept
    The ends and carries benches were moved to start from the operating point of the running macro
    (benches/running_start.spice, no transient fallback), which cut about a third of each run.

@@ -61,43 +61,44 @@ trim DAC and the output cell are not drawn and keep theirs.
 ## Results
 
 The table below is from the schematics. The drawn cells' schematics carry no estimated wire loads
-(LVS takes no ideal elements); the other cells keep theirs. Figures marked "this release" come from
-`signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs of the named bench on the circuit of
-this release (the DAC's folds at 1.08 times their plain ratios, the rppd ready time-out); the
-clean-clock figures come from the same runs on the circuit just before the fold change, which
-touched only the DAC; the others name an earlier circuit or the CI run of an earlier release
-(2026-12-25, stopped once the range, carry and trim benches had run). Each run uses the row's own
-supply and temperature, and the mismatch figures are fixed-seed samples. The corners are typ (tt,
-1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows
-run at 1.2 V and 27 C at each corner's process. Every row not met is listed, with its reason, in
-signoff/pending, and the CI run of this release prints every row.
+(LVS takes no ideal elements); the other cells keep theirs. Unless the last column says otherwise,
+every figure comes from the whole `signoff run signoff/ilorel.toml` of an in-session CI run on
+commit bbe9a04 (2026-12-26), whose circuit is that of this release. That run stopped the clean
+clock and start-up settle benches at fast on "timestep too small"; their figures come from
+`signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs with the benches' tolerance of this
+release (design notes, Benches). Each run uses the row's own supply and temperature, and the
+mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs,
+1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C at
+each corner's process. Every row not met is listed, with its reason, in signoff/pending, and CI
+prints every row.
 
 | Row | Limit | typ | slow | fast | Bench and run |
 |---|---|---|---|---|---|
-| osc_typ: code 64 | 19 to 21 MHz | 19.33 | | | osc, this release |
-| osc: code 64 | 15 to 26 MHz | 19.33 | 14.62 (missed) | 21.70 | osc; slow and fast before the fold change and the new time-out |
-| duty (codes 64 and 8) | 45 to 55 % | 49.00 to 49.32 | 48.61 to 48.62 | 47.84 to 48.06 | osc, same runs |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0015 to 0.0019 | 0.0013 to 0.0020 | 0.0013 to 0.0048 | osc, same runs |
-| supply_current | at most 200 uA | 178.6 | | | osc, this release |
-| range_low: code 0 | at most 20 MHz | 15.89 | 12.99 | 19.13 | codes; fast this release, typ and slow CI run of the earlier release |
-| range_high: code 127 | at least 20 MHz | 23.42 | 19.03 (missed) | 29.18 | codes, same runs |
-| step | at most 0.4 % | 0.316 | 0.314 | 0.341 | codes, same runs |
-| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.54 to 19.83 | ends, this release |
-| range_high_mc: code 127, 16 samples | at least 20 MHz | | 17.94 to 19.44 (missed) | | ends, before the fold change, with the extracted timing capacitor |
-| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.350 (samples 1 to 3); 0.292 to 0.359 (16 samples, earlier circuit) | | | carries |
-| trim_error | within 0.5 % | +0.036 (code 75) | -4.84 at code 127 (missed) | +0.079 (code 9) | trim, signoff sim at each corner with the running-macro start, before the clean-clock changes |
-| drift | within 2 % | -6.47 to +1.31 (missed) | -8.88 to +2.50 (missed) | -9.75 to +2.04 (missed) | trim, same runs |
-| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 28 to 30 | | startup, earlier circuit; 29 without mismatch with the new time-out |
-| input_pm | at least 45 deg | | 70.4 | | input_loop, earlier circuit |
-| startup_settle (project) | at most 1 % | 0.0059 to 0.107 | 0.0006 to 0.0211 | | startup_settle, with the new time-out |
-| schmitt_delay_change (project) | at most 0.16 ns | 1.22 (missed; delay sum 4.44 ns) | | | schmitt, the trigger's schematic without wire loads |
-| clean_clock_phase (project) | at least 12.5 ns | 21.26 | 28.99 | 19.12 | clean_clock, with the restart delay, the rppd time-out and the rail check |
-| clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.061 | clean_clock, same circuit |
-| clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same circuit |
-| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop (earlier circuit), dac_reg_loop (this release) |
-| dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle, this release |
-| dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc, this release |
-| bias_pm, bias_pm_mc | at least 45 deg | 66.1 | 63.9; 16 samples 62.97 to 64.19 | 70.1 | bias_loop, with the ready comparator and the first DAC |
+| osc_typ: code 64 | 19 to 21 MHz | 19.33 | | | osc |
+| osc: code 64 | 15 to 26 MHz | 19.33 | 14.63 (missed) | 21.70 | osc |
+| duty (codes 64 and 8) | 45 to 55 % | 49.00 to 49.32 | 49.07 to 49.17 | 48.24 to 48.57 | osc |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0015 to 0.0019 | 0.0020 to 0.0022 | 0.0022 to 0.0072 | osc |
+| supply_current | at most 200 uA | 178.6 | | | osc |
+| range_low: code 0 | at most 20 MHz | 15.59 | 12.72 | 19.13 | codes |
+| range_high: code 127 | at least 20 MHz | 23.82 | 19.38 (missed) | 29.18 | codes |
+| step | at most 0.4 % | 0.340 | 0.349 | 0.341 | codes |
+| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.54 to 19.83 | ends |
+| range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.27 to 19.88 (missed) | | ends |
+| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.391 | | | carries |
+| trim_error | within 0.5 % | -0.123 (code 74) | -3.10 at code 127 (missed) | -0.073 (code 13) | trim |
+| drift | within 2 % | -6.35 to +1.31 (missed) | -8.85 to +2.51 (missed) | -9.65 to +1.99 (missed) | trim |
+| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 27 to 30 | | startup |
+| input_pm | at least 45 deg | 70.9 | 71.3 | 77.4 | input_loop |
+| bias_pm, bias_pm_mc | at least 45 deg | 65.8 | 63.5; 16 samples 62.6 to 63.9 | 69.9 | bias_loop |
+| jitter (stretch) | at most 20 ps | 326 (missed) | 207 (missed) | 392 (missed) | noise, estimated from .noise |
+| startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle, signoff sim on this release |
+| schmitt_delay_change (project) | at most 0.16 ns | 1.23 (missed) | 2.91 (missed) | 0.89 (missed) | schmitt |
+| clean_clock_phase (project) | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim on this release |
+| clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.060 | clean_clock, same runs |
+| clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same runs |
+| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop, dac_reg_loop |
+| dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle |
+| dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc |
 
 Extracted figures (capacitance only) are not signed off yet; they come from the drawn cells' own
 configurations and from `signoff sim` runs of signoff/ilorel.toml with both cells' layout keys on
@@ -112,12 +113,21 @@ fast):
 | code 0 and code 127 with both cells extracted | 16.26, 23.96 MHz | | 20.11 (past 20 MHz), 29.79 MHz | codes |
 | code 0 under mismatch with both cells extracted | | | 20.20 to 21.03 MHz (10 samples) | ends |
 
-Not run on this release: the noise bench (jitter, stretch), the planted start-up fault, and the
-rows above that name an earlier circuit. The model, the trim logic, its co-simulation and its flow
-are not built yet, so their rows (model_match, model_trim, logic_bench, logic_reset, cosim,
-flow_setup, flow_hold, flow_violations) have no figure and stand in signoff/pending.
+The planted start-up fault (no_bias_startup) failed osc_typ in the same CI run, as it should. The
+model, the trim logic, its co-simulation and its flow are not built yet, so their rows
+(model_match, model_trim, logic_bench, logic_reset, cosim, flow_setup, flow_hold, flow_violations)
+have no figure and stand in signoff/pending.
 
 ## CI time
+
+The in-session CI run on commit bbe9a04 took 3034 s on 8 cores (it ended with two benches stopped
+at fast, since mended). Its run folders add up to about 359 core-minutes, each run counted from
+its first file to its last: carries 96 (16 samples, 359 s a run), ends 88 (32 samples, 165 s),
+codes 37 (3 runs, 737 s), trim 35 (3 corners), startup 28 (16 samples, 103 s), osc 27, clean_clock
+17, startup_settle 16, schmitt 14, and the block benches under 3 together; the planted fault's osc
+run is not counted. The clean clock and start-up settle benches now run at a tighter tolerance and
+take longer. The whole run is thus still about 1.8 times the 200 core-minutes aimed at
+(signoff/pending). The estimates below were made on an earlier circuit.
 
 The costs below are core-seconds a run (time from a run's deck to its last file). The column
 before is from the run folders of the CI run above on 8 cores, for the benches that ran before it
