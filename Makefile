@@ -11,6 +11,8 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 # drawn cells, each with its own configuration of kind analog
 DRAWN := ilorel_tcap ilorel_schmitt
+# the macro with the drawn cells from their extracted layouts (range_low_mc on them)
+DRAWN_MACRO := signoff/ilorel_drawn.toml
 
 .PHONY: all netlists layout pictures stimuli test unit signoff review crossings shares rules
 
@@ -40,10 +42,11 @@ pictures: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# whole signoff run: each drawn cell's own configuration, then the macro's; the pending list is
-# printed whatever the verdict
+# whole signoff run: each drawn cell's own configuration, the macro with the drawn cells, then
+# the macro's; the pending list is printed whatever the verdict
 signoff: netlists layout
 	status=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || status=1; done; \
+	signoff run $(DRAWN_MACRO) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending 2>/dev/null || echo "(none)"; \
 	exit $$status

@@ -921,6 +921,60 @@ Trim span widened about code 64
    f1a40df with the change). Code 0 at fast thus moves 2.5 % and code 64 at typ 0.8 %, at the cost
    of 8 % larger steps.
 
+Code 0 past 20 MHz at fast under mismatch with the drawn cells
+   The ends bench at fast on the extracted trigger and timing capacitor (``signoff sim
+   signoff/ilorel_drawn.toml ends --corner fast --samples 16``, commit 3f78a2e) put code 0 at
+   18.79 to 20.58 MHz, five of 16 samples above 20 MHz; without mismatch it ran at 19.61 MHz.
+   The macro's own configuration simulated the schematics of both cells, where the same row held.
+   Two causes were measured with scratch decks made from that run (no mismatch, ends bench, code 0
+   at fast and code 127 at slow, 1.2 V and 27 C, timing capacitor extracted in every case):
+
+   - The drawn trigger runs faster at fast than at slow. Code 0 at fast and code 127 at slow were
+     19.61 and 19.33 MHz with the trigger extracted, 18.84 and 19.17 MHz with its schematic, and
+     19.06 and 19.49 MHz with its extracted devices but no wiring capacitance. Turning the 2.7 fF
+     between b and cmp into two capacitors to ground gave 18.56 and 18.48 MHz, so that coupling
+     alone speeds both corners by about 5 %, while the wiring to ground slows slow more than fast.
+   - The mismatch spread (sigma 0.42 MHz, 2.1 %) is mostly the shunt and its copy. Raising one
+     device group's threshold by 2 mV through a source in its gate moved code 0 at fast by 0.70 %
+     a mV for the shunt M3 and 0.75 % for the copy M6 (1.23 mV of sigma each, so 0.87 and 0.92 %),
+     0.50 % for each of the DAC's complement diode MDC and its i0 fold MNC (0.35 and 0.47 %), 0.16 %
+     for the bias cell's nb diode M7 (0.30 %), 0.81 % for the trigger's I0 source M10 (0.24 %), and
+     less than 0.2 % of sigma for each of M2, M5, the pb and nb copies in the timing capacitor and
+     the DAC's PMOS folds.
+
+   Tried and not kept (same scratch decks, schematic trigger):
+
+   - I0 switched into x by NMOS switches instead of into cmp, so that the window is Rin I0 with no
+     copy ratio and no input resistance in it (eight more pb units on cmp to keep the window's
+     place): code 127 at slow fell to 18.81 MHz (from 19.17) and code 0 at fast rose to 19.05 MHz,
+     since the input resistance that grows at fast had been widening the window there. With seven
+     or nine units instead, the copy's threshold still moved code 0 at fast by 0.7 % or code 127
+     at slow by 0.5 % a mV, because the ramp's slope depends on where the window lies.
+   - A longer shunt and copy (10u/2u, or 20u/2u): code 127 at slow fell 5.3 and 7.7 %, since the
+     longer shunt's Vgs leaves it less room at x.
+
+   Kept: the shunt and the copy at 40u/1u (eight fingers each). With the schematic trigger this
+   lowered code 0 at fast by 7.0 % and code 127 at slow by 4.1 % (17.52 and 18.39 MHz), so the
+   corners moved 3 % closer, and the copy's share of the sigma fell to 0.69 % a device (2.24 % for
+   2 mV at 0.62 mV of sigma). The timing capacitor's units went from 18.9u to 18.4u (2.14 to 2.03
+   pF) to bring code 127 at slow and code 64 at typ back, and the DAC's MDC and MNC to four times
+   their gate area at the same ratio (4u/4u fingers), which moved code 0 at fast by 0.16 % and code
+   127 at slow by less than 0.1 %.
+   The ends bench on the drawn cells (``signoff sim signoff/ilorel_drawn.toml ends --corner fast
+   --samples 16``, this change) reads 18.23 to 19.76 MHz (sigma 0.35 MHz), and code 64 at typ on
+   the schematics 19.12 MHz (``signoff sim signoff/ilorel.toml osc --corner typ``). On the
+   schematics (``signoff run signoff/ilorel.toml`` of this change, stopped during the carries
+   bench) code 0 at fast went from 19.13 to 18.64 MHz and code 127 at slow from 19.38 to 19.42
+   MHz, the largest step from 0.349 to 0.338 %, range_low_mc to 18.16 to 19.26 MHz and
+   range_high_mc to 18.37 to 19.89 MHz, and trim_error at slow from -3.10 to -2.88 %. The drift
+   moved at each corner: typ -7.90 to +3.49 % (was -6.35 to +1.31 %), slow -8.75 to +3.08 % (was
+   -8.85 to +2.51 %), fast -5.55 to +4.11 % (was -9.65 to +1.99 %). The worst point over the three
+   corners is thus 0.9 points better, but typ is worse at 1.08 V and 85 C; the cause was not traced
+   and the drift shares were not measured again. The trigger alone (its own configuration) now
+   sums 5.26, 10.81 and 4.31 ns of delay at typ, slow and fast, against 4.01, 9.44 and 3.60 ns with
+   the 10u/1u pair; its benches' fast ramp went from 9.75 to 10.25 mV/ns with the smaller
+   capacitor, so the two sets differ in the ramp too.
+
 Benches
 -------
 

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed. The table keeps each failing c
 the fix or the reason for none, the test or run that shows it, and its state in this release. R1 to
 R12 come from the first review; S1 to S3 from a second review of the plan; T1 to T11 from the
 review of the revision after the first build; P1 to P5 are faults found in the benches and the DAC
-by that review. The states name the run that produced them, as given in the README's results
+by that review; D1 is a fault found on the drawn cells. The states name the run that produced them, as given in the README's results
 table.
 
 .. list-table::
@@ -112,12 +112,13 @@ table.
    * - S3
      - The shunt and its copy set the thresholds, so they must match and see equal drain voltages.
      - High
-     - Matched 10u/1u shunt and copy; the copy drain is held near Vx by a cascode.
-     - carries and ends benches with mismatch. State: the pair's area gives about 1 % of copy
-       error a sigma, listed in signoff/pending with the mismatch rows.
+     - Matched shunt and copy, 40u/1u each; the copy drain is held near Vx by a cascode.
+     - carries and ends benches with mismatch. State: each device of the pair moves code 0 at
+       fast by about 0.7 % a sigma (design notes, Code 0 past 20 MHz at fast under mismatch with
+       the drawn cells).
    * - T1
      - A copied shunt cannot meet matching and speed at once: about 1.7 % of frequency a sigma from
-       the 10u/1u pair, 2.2 ns an edge for a pair matched to 0.8 %.
+       a 10u/1u pair, 2.2 ns an edge for a pair matched to 0.8 %.
      - High
      - Regulated common-gate input carrying Iin itself to the comparison node, with no copy.
      - A regulated common-gate trigger was built and run (design notes, second attempt): its
@@ -218,3 +219,8 @@ table.
      - Medium
      - As T7.
      - schmitt bench. State: done.
+   * - D1
+     - Drawn trigger: code 0 at fast above 20 MHz in mismatch samples.
+     - Medium
+     - Shunt and copy 40u/1u, capacitor units 18.4u, DAC complement fold four times the area.
+     - ends bench on the drawn cells (signoff/ilorel_drawn.toml). State: met.
