@@ -220,7 +220,7 @@ C {lab_pin.sym} 2620 1100 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 2620 1130 0 1 {name=l220 lab=VSS}
 T {holds tl at VSS with EN low, minimum size} 2600 1160 0 0 0.2 0.2 {}
 T {ready comparator: vr against VREF with a built-in offset} 5400 -40 0 0 0.3 0.3 {}
-T {three vr units against one VREF unit, in weak inversion, trip at vr = VREF - n UT ln 3 (about 37 mV), so rdy falls once Iu drops below about 94 % of VREF/R; while rdy is low a second VREF unit moves the trip to n UT ln 1.5 (about 14 mV), so rdy rises only once Iu is within about 2.3 %} 5400 -10 0 0 0.2 0.2 {}
+T {three vr units against one VREF unit, in weak inversion, trip at vr = VREF - n UT ln 3 (about 37 mV), so rdy falls once Iu drops below about 94 % of VREF/R; while rdy is low a second VREF unit moves the trip to n UT ln 1.5 (about 14 mV), so rdy rises only once Iu is within about 2.3 %. This holds on the 1 us supply ramp only: at fast, with EN tied high and a supply ramp of 100 ns or less, rdy rises while the bias is still off, since the comparator's tail is fed from nb} 5400 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 100 0 0 {name=MC3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5380 100 0 0 {name=l221 lab=cd}
 C {lab_pin.sym} 5420 70 0 1 {name=l222 lab=vh}

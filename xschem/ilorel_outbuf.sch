@@ -6,7 +6,7 @@ S {}
 E {}
 T {Output buffer: static CMOS NAND gate and inverter chain (taper 3)} 0 -260 0 0 0.4 0.4 {}
 T {Gated by enl and run, which the latches change only while trip and CLK are low, so a phase in progress finishes and CLK is held low while the oscillator is off} 0 -220 0 0 0.3 0.3 {}
-T {The run latch releases the trigger only 22 to 27 ns after enl and rdy are both high, and run falls, ending a CLK phase, once rdy has been low for 18 to 40 ns (scratch deck of the cell alone, rails of 0.6 V to the corner supply), so no phase is shorter than a quarter period} 0 -190 0 0 0.3 0.3 {}
+T {The run latch releases the trigger only 22 to 27 ns after enl and rdy are both high, and run falls, ending a CLK phase, once rdy has been low for 18 to 40 ns (scratch deck of the cell alone, rails of 0.6 V to the corner supply), so on a 1 us supply ramp no phase is shorter than a quarter period. Failing case: at fast, with EN tied high and a supply ramp of 100 ns or less, rdy rises while the bias is still off and CLK pulses before the clock starts} 0 -190 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -140 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -120 0 0 {name=p3 lab=trip}

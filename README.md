@@ -56,7 +56,7 @@ cell, the trim DAC and the output cell are not drawn and keep theirs.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.6 V reference; drives MOS gates only, and needs at least 10 pF of decoupling at the pin (the benches drive it from 10 kohm) |
-| EN | in | high runs the oscillator; low turns every current off, discharges C and holds CLK low |
+| EN | in | high runs the oscillator; low stops the oscillator, discharges C and holds CLK low; a forward-biased junction at the trigger's I0 switch still draws a small supply current (0.73 uA at typ, 5.7 uA at fast with 1.32 V and 85 C, at code 127: operating point of a scratch deck on this release's schematics) |
 | T0 to T6 | in | trim code, T0 the LSB; a higher code gives a higher frequency |
 | CLK | out | clock; the benches load it with the kit's sg13g2_buf_8 and 50 fF |
 
@@ -97,16 +97,26 @@ not met is listed, with its reason, in signoff/pending, and CI prints every row.
 | drift | within 2 % | -7.90 to +3.49 (missed) | -8.75 to +3.08 (missed) | -5.55 to +4.11 (missed) | trim, this release |
 | startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 27 to 30 | | startup, bbe9a04 |
 | input_pm | at least 45 deg | 70.9 | 71.3 | 77.4 | input_loop, bbe9a04 |
-| bias_pm, bias_pm_mc | at least 45 deg | 65.8 | 63.5; 16 samples 62.6 to 63.9 | 69.9 | bias_loop, bbe9a04 |
+| bias_pm, bias_pm_mc: bias cell alone with stand-in loads, loop cut between vr and fb; higher than the margin inside the macro | at least 45 deg | 65.8 | 63.5; 16 samples 62.6 to 63.9 | 69.9 | bias_loop, bbe9a04 |
 | jitter (stretch) | at most 20 ps | 326 (missed) | 207 (missed) | 392 (missed) | noise, estimated from .noise, bbe9a04 |
 | startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle, signoff sim, bbe9a04 circuit |
 | schmitt_delay_change (project) | at most 0.16 ns | 1.23 (missed) | 2.91 (missed) | 0.89 (missed) | schmitt, bbe9a04 |
-| clean_clock_phase (project) | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim, bbe9a04 circuit |
+| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a pulse on CLK before the clock starts (see below) | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim, bbe9a04 circuit |
 | clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.060 | clean_clock, same runs |
 | clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same runs |
 | dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop, dac_reg_loop, bbe9a04 |
 | dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle, bbe9a04 |
 | dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc, bbe9a04 |
+
+The clean clock holds on the 1 us supply ramp of its bench. At fast (ff, bcs, 1.32 V, 85 C),
+code 64, with VDD, VREF and EN rising together (EN tied high) in 10 ns or 100 ns, rdy rises while
+the bias is still off (pb at 1.18 V), since the ready comparator's tail is fed from nb, and CLK
+pulses before the clock starts. In scratch runs on this release's schematics (10 and 100 ns
+ramps), CLK went high for 28.5 and 29.0 ns, 73 and 150 ns into the ramp, then stayed low about
+190 ns before the clock started; earlier, while the rail was still below 0.5 V, it rose briefly
+above a tenth of the rail without reaching half of it (a runt). No
+specification row covers such a ramp (the start-up row is the 1 us ramp); this is a failing case
+of the design, not a figure of its rows.
 
 The drift at typ is worse than before the resizing (-6.35 to +1.31 %, bbe9a04), and better at fast
 (-9.65 to +1.99 %); the row's worst point over the three corners went from -9.65 % (fast) to
