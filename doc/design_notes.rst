@@ -963,9 +963,10 @@ Code 0 past 20 MHz at fast under mismatch with the drawn cells
    The ends bench on the drawn cells (``signoff sim signoff/ilorel_drawn.toml ends --corner fast
    --samples 16``, this change) reads 18.23 to 19.76 MHz (sigma 0.35 MHz), and code 64 at typ on
    the schematics 19.12 MHz (``signoff sim signoff/ilorel.toml osc --corner typ``). On the
-   schematics (``signoff run signoff/ilorel.toml`` of this change, stopped during the carries
+   schematics (``signoff run signoff/ilorel.toml`` of this change, stopped after the carries
    bench) code 0 at fast went from 19.13 to 18.64 MHz and code 127 at slow from 19.38 to 19.42
-   MHz, the largest step from 0.349 to 0.338 %, range_low_mc to 18.16 to 19.26 MHz and
+   MHz, the largest step from 0.349 to 0.338 %, step_mc from 0.391 to 0.381 % at most,
+   range_low_mc to 18.16 to 19.26 MHz and
    range_high_mc to 18.37 to 19.89 MHz, and trim_error at slow from -3.10 to -2.88 %. The drift
    moved at each corner: typ -7.90 to +3.49 % (was -6.35 to +1.31 %), slow -8.75 to +3.08 % (was
    -8.85 to +2.51 %), fast -5.55 to +4.11 % (was -9.65 to +1.99 %). The worst point over the three

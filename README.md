@@ -66,9 +66,9 @@ The table below is from the schematics. The drawn cells' schematics carry no est
 (LVS takes no ideal elements); the other cells keep theirs. Each figure's run is named in the last
 column:
 
-- "this release": a `signoff run signoff/ilorel.toml` in session on the tree of this release,
-  stopped during the carries bench once the codes, ends and trim benches had ended, or, where it
-  says so, a `signoff sim signoff/ilorel.toml BENCH --corner CORNER` run on the same tree;
+- "this release": a `signoff run signoff/ilorel.toml` in session on the circuit of this release,
+  stopped once the codes, ends, trim and carries benches had ended, or, where it says so, a
+  `signoff sim signoff/ilorel.toml BENCH --corner CORNER` run on the same circuit;
 - "bbe9a04": the in-session CI run on commit bbe9a04 (2026-12-26), before the shunt and copy,
   the timing capacitor and the DAC's complement fold were resized (design notes, Code 0 past 20
   MHz at fast under mismatch with the drawn cells). Those rows were not run again on this release
@@ -92,7 +92,7 @@ not met is listed, with its reason, in signoff/pending, and CI prints every row.
 | step | at most 0.4 % | 0.328 | 0.338 | 0.329 | codes, this release |
 | range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.16 to 19.26 | ends, this release |
 | range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.37 to 19.89 (missed) | | ends, this release |
-| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.391 | | | carries, bbe9a04 |
+| step_mc: carries, 16 samples | at most 0.4 % | 0.290 to 0.381 | | | carries, this release |
 | trim_error | within 0.5 % | -0.128 (code 78) | -2.88 at code 127 (missed) | +0.068 (code 22) | trim, this release |
 | drift | within 2 % | -7.90 to +3.49 (missed) | -8.75 to +3.08 (missed) | -5.55 to +4.11 (missed) | trim, this release |
 | startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 27 to 30 | | startup, bbe9a04 |
