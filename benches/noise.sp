@@ -41,7 +41,7 @@ setplot noise2
 let vn = onoise_total/const.gain0
 let vn_uv = vn*1e6
 echo "vn_uv = $&vn_uv"
-* ramp slope at either threshold at code 64: about 21 uA on 2.12 pF
+* ramp slope at either threshold at code 64: about 21 uA on 2.14 pF
 let sigma_edge = vn/10e6
 let jitter_ps = sqrt(2)*sigma_edge*1e12
 echo "jitter_ps = $&jitter_ps"

@@ -3,7 +3,7 @@
 * gives each edge's delay, timed from vcap crossing its static threshold, so the input stage's
 * lag is part of it. Every corner trims to 20 MHz with the same voltage swing (I0*Rin scales as
 * VREF*Rin/R), so the slope at the trimmed code is about the same at every corner:
-* 10.25 mV/ns, the slope at code 64 at typical (about 2.12 pF at vcap with the 2.03 pF capacitor).
+* 9.75 mV/ns, the slope at code 64 at typical (20 uA into 2.14 pF, less the current into Rin).
 * The deck runs its own point, then 1.2 V and 27 C and the four extremes of supply and
 * temperature, and prints the largest change of the delay sum from its value at 1.2 V and 27 C.
 vsup vdd 0 {vdd}
@@ -16,8 +16,8 @@ cref vref 0 10p
 xbias vdd 0 vref en pb nb rdy ilorel_bias
 xdac vdd 0 en pb nb 0 0 0 0 0 0 vdd ic_add id_add i0_add ilorel_trim_dac
 * slow triangle from 1.5 to 4.5 us (0.4 mV/ns), after the bias and the DAC have settled,
-* then the fast one at 10.25 mV/ns
-vramp vr 0 pwl(0 0.25 1.5u 0.25 3u 0.85 4.5u 0.25 4.8u 0.25 4.8585u 0.85 4.885u 0.85 4.9435u 0.25 4.97u 0.25)
+* then the fast one at 9.75 mV/ns
+vramp vr 0 pwl(0 0.25 1.5u 0.25 3u 0.85 4.5u 0.25 4.8u 0.25 4.8615u 0.85 4.885u 0.85 4.9465u 0.25 4.97u 0.25)
 vmeas vr vcap 0
 * the cell's own supply current
 vidd vdd vdds 0

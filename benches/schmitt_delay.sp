@@ -13,9 +13,9 @@ ben en 0 v = v(vdd)*v(enr)
 xpd pb pb vdd vdd sg13_lv_pmos w=64u l=2u ng=16 m=1
 ipb pb 0 {40u*vref/0.6}
 ii0 vdd i0_add 2.6u
-* slow triangle (0.4 mV/ns) for the static thresholds, then the fast one at 10.25 mV/ns
-vramp vr 0 pwl(0 0.25 1.5u 0.25 3u 0.85 4.5u 0.25 4.8u 0.25 4.8585u 0.85 4.885u 0.85
-+ 4.9435u 0.25 4.97u 0.25)
+* slow triangle (0.4 mV/ns) for the static thresholds, then the fast one at 9.75 mV/ns
+vramp vr 0 pwl(0 0.25 1.5u 0.25 3u 0.85 4.5u 0.25 4.8u 0.25 4.8615u 0.85 4.885u 0.85
++ 4.9465u 0.25 4.97u 0.25)
 vmeas vr vcap 0
 xschmitt vdd 0 en pb 0 vcap i0_add up dn ilorel_schmitt
 * switch gates of the timing-capacitor cell on up and dn

@@ -942,7 +942,7 @@ Code 0 past 20 MHz at fast under mismatch with the drawn cells
      less than 0.2 % of sigma for each of M2, M5, the pb and nb copies in the timing capacitor and
      the DAC's PMOS folds.
 
-   Tried and not kept (same scratch decks, schematic trigger):
+   Three attempts, none kept (the first two on the same scratch decks with the schematic trigger):
 
    - I0 switched into x by NMOS switches instead of into cmp, so that the window is Rin I0 with no
      copy ratio and no input resistance in it (eight more pb units on cmp to keep the window's
@@ -953,28 +953,21 @@ Code 0 past 20 MHz at fast under mismatch with the drawn cells
    - A longer shunt and copy (10u/2u, or 20u/2u): code 127 at slow fell 5.3 and 7.7 %, since the
      longer shunt's Vgs leaves it less room at x.
 
-   Kept: the shunt and the copy at 40u/1u (eight fingers each). With the schematic trigger this
-   lowered code 0 at fast by 7.0 % and code 127 at slow by 4.1 % (17.52 and 18.39 MHz), so the
-   corners moved 3 % closer, and the copy's share of the sigma fell to 0.69 % a device (2.24 % for
-   2 mV at 0.62 mV of sigma). The timing capacitor's units went from 18.9u to 18.4u (2.14 to 2.03
-   pF) to bring code 127 at slow and code 64 at typ back, and the DAC's MDC and MNC to four times
-   their gate area at the same ratio (4u/4u fingers), which moved code 0 at fast by 0.16 % and code
-   127 at slow by less than 0.1 %.
-   The ends bench on the drawn cells (``signoff sim signoff/ilorel_drawn.toml ends --corner fast
-   --samples 16``, this change) reads 18.23 to 19.76 MHz (sigma 0.35 MHz), and code 64 at typ on
-   the schematics 19.12 MHz (``signoff sim signoff/ilorel.toml osc --corner typ``). On the
-   schematics (``signoff run signoff/ilorel.toml`` of this change, stopped after the carries
-   bench) code 0 at fast went from 19.13 to 18.64 MHz and code 127 at slow from 19.38 to 19.42
-   MHz, the largest step from 0.349 to 0.338 %, step_mc from 0.391 to 0.381 % at most,
-   range_low_mc to 18.16 to 19.26 MHz and
-   range_high_mc to 18.37 to 19.89 MHz, and trim_error at slow from -3.10 to -2.88 %. The drift
-   moved at each corner: typ -7.90 to +3.49 % (was -6.35 to +1.31 %), slow -8.75 to +3.08 % (was
-   -8.85 to +2.51 %), fast -5.55 to +4.11 % (was -9.65 to +1.99 %). The worst point over the three
-   corners is thus 0.9 points better, but typ is worse at 1.08 V and 85 C; the cause was not traced
-   and the drift shares were not measured again. The trigger alone (its own configuration) now
-   sums 5.26, 10.81 and 4.31 ns of delay at typ, slow and fast, against 4.01, 9.44 and 3.60 ns with
-   the 10u/1u pair; its benches' fast ramp went from 9.75 to 10.25 mV/ns with the smaller
-   capacitor, so the two sets differ in the ramp too.
+   - Third attempt: the shunt and the copy at 40u/1u (eight fingers each). With the schematic
+     trigger this lowered code 0 at fast by 7.0 % and code 127 at slow by 4.1 % (17.52 and 18.39
+     MHz), so the corners moved 3 % closer, and the copy's share of the sigma fell to 0.69 % a
+     device (2.24 % for 2 mV at 0.62 mV of sigma). The timing capacitor's units went from 18.9u to
+     18.4u (2.14 to 2.03 pF) to bring code 127 at slow and code 64 at typ back, and the DAC's MDC
+     and MNC to four times their gate area at the same ratio (4u/4u fingers), which moved code 0
+     at fast by 0.16 % and code 127 at slow by less than 0.1 %. With both cells redrawn and
+     extracted, the ends bench at fast read 18.23 to 19.76 MHz (``signoff run
+     signoff/ilorel_drawn.toml``, commit faf41d7), and on the schematics code 0 at fast went from
+     19.13 to 18.64 MHz, code 127 at slow from 19.38 to 19.42 MHz, step_mc to 0.290 to 0.381 % and
+     trim_error at slow from -3.10 to -2.88 %. But in the in-session CI run on commit faf41d7 the
+     duty at fast fell to 44.79 and 44.73 % (codes 64 and 8; at least 45 %, 48.24 to 48.57 %
+     before), and the drift at typ went from -6.35 to +1.31 % to -7.90 to +3.49 % (at fast it
+     improved from -9.65 to -5.55 %). A met row was lost, so the attempt was not kept; the circuit
+     is that of commit 3f78a2e, and range_low_mc on the drawn cells stands in signoff/pending.
 
 Benches
 -------

@@ -112,13 +112,13 @@ table.
    * - S3
      - The shunt and its copy set the thresholds, so they must match and see equal drain voltages.
      - High
-     - Matched shunt and copy, 40u/1u each; the copy drain is held near Vx by a cascode.
+     - Matched 10u/1u shunt and copy; the copy drain is held near Vx by a cascode.
      - carries and ends benches with mismatch. State: each device of the pair moves code 0 at
-       fast by about 0.7 % a sigma (design notes, Code 0 past 20 MHz at fast under mismatch with
-       the drawn cells).
+       fast by about 0.9 % a sigma (design notes, Code 0 past 20 MHz at fast under mismatch with
+       the drawn cells); listed in signoff/pending with the mismatch rows.
    * - T1
      - A copied shunt cannot meet matching and speed at once: about 1.7 % of frequency a sigma from
-       a 10u/1u pair, 2.2 ns an edge for a pair matched to 0.8 %.
+       the 10u/1u pair, 2.2 ns an edge for a pair matched to 0.8 %.
      - High
      - Regulated common-gate input carrying Iin itself to the comparison node, with no copy.
      - A regulated common-gate trigger was built and run (design notes, second attempt): its
@@ -222,5 +222,5 @@ table.
    * - D1
      - Drawn trigger: code 0 at fast above 20 MHz in mismatch samples.
      - Medium
-     - Shunt and copy 40u/1u, capacitor units 18.4u, DAC complement fold four times the area.
-     - ends bench on the drawn cells (signoff/ilorel_drawn.toml). State: met.
+     - Three attempts; the best (40u/1u pair, smaller capacitor) met it but lost duty at fast.
+     - ends bench on the drawn cells (signoff/ilorel_drawn.toml). State: open, in signoff/pending.

@@ -406,19 +406,19 @@ def draw_tcap(layout):
                    crossings=[(a, b) for a, b, y0, y1 in channel.lines if y0 < side < y1],
                    crossed=crossed)
 
-    # Capacitor array above row B: four equal 18.4u units (2.03 pF in all) at 19.6 um pitch, so
+    # Capacitor array above row B: four equal 18.9u units (2.14 pF in all) at 20.1 um pitch, so
     # the Metal5 bottom plates (0.6 beyond each MIM, MIM.c) merge into one VSS sheet and the MIMs
     # stay 1.2 um apart (MIM.b 0.6). One TopMetal1 sheet over all four ties the top plates with
     # the same path to each unit; it leaves the array by a tab at the middle of its lower side,
     # down to a Metal5 island, a via stack to Metal3 and a Metal3 line over row B onto the vcap
     # bus, so the left and right pairs see the same route.
-    unit, pitch = 18.4, 19.6
+    unit, pitch = 18.9, 20.1
     left = min(ring_n[0], ring_b[0])
     cx0 = left + 0.6
     cy0 = ring_b[3] + 0.5 + 4.0
     for i in range(2):
         for j in range(2):
-            place(top, "cmim", {"w": "18.4u", "l": "18.4u"}, cx0 + i * pitch, cy0 + j * pitch)
+            place(top, "cmim", {"w": "18.9u", "l": "18.9u"}, cx0 + i * pitch, cy0 + j * pitch)
     array_x1 = cx0 + pitch + unit
     top.box("TopMetal1", cx0, cy0, array_x1, cy0 + pitch + unit)
     mid = (cx0 + array_x1) / 2
@@ -680,8 +680,8 @@ def draw_schmitt(layout):
         ("0.5u", "4u", 1, "VSS", "vbc", "vbc", True),       # M27 diode, same size as M5
         ("0.5u", "4u", 1, "VSS", "vb", "vb", True),         # M5 diode
         ("8u", "0.5u", 2, "x", "y", "vb", False),            # M2 follower
-        ("40u", "1u", 8, "VSS", "x", "y", True),            # M3 shunt
-        ("40u", "1u", 8, "VSS", "cc", "y", True),           # M6 copy, beside the shunt
+        ("10u", "1u", 2, "VSS", "x", "y", True),            # M3 shunt
+        ("10u", "1u", 2, "VSS", "cc", "y", True),           # M6 copy, beside the shunt
         ("20u", "0.5u", 4, "cc", "cmp", "vbc", False),       # M7 cascode
     ]
     r2x = 0.78                             # R2's a end at x = 0.5, left of the logic

@@ -54,8 +54,8 @@ C {lab_pin.sym} 580 200 0 0 {name=l17 lab=vb}
 C {lab_pin.sym} 620 170 0 1 {name=l18 lab=y}
 C {lab_pin.sym} 620 200 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 620 230 0 1 {name=l20 lab=x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M3 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shunt: matched to M6, eight 5u/1u fingers: 40 um2 of gate each so the pair's mismatch moves the window little, wide so it stays saturated at Vx up to 50 uA} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M3 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shunt: matched to M6, wide so it stays saturated at Vx up to 50 uA, small enough for the follower bias to slew} 640 300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 300 0 0 {name=l21 lab=y}
 C {lab_pin.sym} 620 270 0 1 {name=l22 lab=x}
 C {lab_pin.sym} 620 300 0 1 {name=l23 lab=VSS}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 470 0 1 {name=l30 lab=vb}
 C {lab_pin.sym} 620 500 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 530 0 1 {name=l32 lab=VSS}
 T {comparison node} 1100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of the shunt current, same size as M3} 1140 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 100 0 0 {name=l33 lab=y}
 C {lab_pin.sym} 1120 70 0 1 {name=l34 lab=cc}

@@ -17,17 +17,17 @@ C {ipin.sym} 0 -60 0 0 {name=p8 lab=up}
 C {ipin.sym} 0 -40 0 0 {name=p9 lab=dn}
 C {opin.sym} 0 -20 0 0 {name=p10 lab=vcap}
 T {timing capacitor} 100 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
-T {four equal MIM units, 2.03 pF in all, sized for code 64 at typ and code 0 at fast with the drawn trigger} 140 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
+T {four equal MIM units, 2.14 pF in all, sized for 19.8 MHz at code 64 with the trigger delay} 140 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=vcap}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 200 0 0 {name=C2 model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 200 0 0 {name=C2 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 0 {name=l3 lab=vcap}
 C {lab_pin.sym} 100 230 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C3 model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C3 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 270 0 0 {name=l5 lab=vcap}
 C {lab_pin.sym} 100 330 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=C4 model=cap_cmim w=18.9u l=18.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l7 lab=vcap}
 C {lab_pin.sym} 100 430 0 0 {name=l8 lab=VSS}
 T {charge source} 600 40 0 0 0.25 0.25 {}

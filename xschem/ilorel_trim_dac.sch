@@ -347,18 +347,18 @@ C {lab_pin.sym} 20 1670 0 1 {name=lMCC_d lab=c}
 C {lab_pin.sym} 20 1700 0 1 {name=lMCC_b lab=VSS}
 C {lab_pin.sym} 20 1730 0 1 {name=lMCC_s lab=cm}
 T {complement diode cascode} -20 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MDC l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MDC l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1700 0 0 {name=lMDC_g lab=c}
 C {lab_pin.sym} 420 1670 0 1 {name=lMDC_d lab=cm}
 C {lab_pin.sym} 420 1700 0 1 {name=lMDC_b lab=VSS}
 C {lab_pin.sym} 420 1730 0 1 {name=lMDC_s lab=VSS}
-T {complement sum diode, eight 4u/4u fingers: 128 um2 of gate, since code 0 at fast rests on its match to MNC} 380 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=4u w=17.28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {complement sum diode, four 4u/2u fingers: long for matching at code 0} 380 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MNC l=2u w=8.64u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1700 0 0 {name=lMNC_g lab=c}
 C {lab_pin.sym} 820 1670 0 1 {name=lMNC_d lab=i0n}
 C {lab_pin.sym} 820 1700 0 1 {name=lMNC_b lab=VSS}
 C {lab_pin.sym} 820 1730 0 1 {name=lMNC_s lab=VSS}
-T {i0 fold: four 4.32u/4u fingers, 0.54 of the complement sum (0.5 x 1.08)} 780 1750 0 0 0.2 0.2 {}
+T {i0 fold: two 4.32u/2u fingers, 0.54 of the complement sum (0.5 x 1.08)} 780 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=MNCC l=0.5u w=2.16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1700 0 0 {name=lMNCC_g lab=vcn}
 C {lab_pin.sym} 1220 1670 0 1 {name=lMNCC_d lab=p0}

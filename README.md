@@ -40,12 +40,12 @@ substrate ties, and every port labelled on metal in the top cell. Each passes th
 DRC, LVS and capacitance extraction in its own configuration (signoff/ilorel_tcap.toml,
 signoff/ilorel_schmitt.toml, each with one row on the block alone). signoff/ilorel_drawn.toml
 runs the macro with both cells from their extracted layouts and the other cells from their
-schematics, and holds the specification's range_low_mc row there (code 0 at fast under mismatch,
-where the drawn trigger runs fastest; design notes, Code 0 past 20 MHz at fast under mismatch with
-the drawn cells). signoff/ilorel.toml still simulates every row on the schematics, so trim_error,
-drift and the other rows are not yet run on the extractions (signoff/pending, drawn_cells). The
-drawn cells' schematics carry no estimated wire loads (LVS takes no ideal elements); the bias
-cell, the trim DAC and the output cell are not drawn and keep theirs.
+schematics, with the specification's range_low_mc row: there code 0 at fast runs past 20 MHz in
+five of 16 mismatch samples (18.79 to 20.58 MHz), which is listed in signoff/pending with three
+recorded attempts (design notes, Code 0 past 20 MHz at fast under mismatch with the drawn cells).
+signoff/ilorel.toml simulates every row on the schematics. The drawn
+cells' schematics carry no estimated wire loads (LVS takes no ideal elements); the bias cell, the
+trim DAC and the output cell are not drawn and keep theirs.
 
 ![timing capacitor](doc/img/ilorel_tcap.png)
 ![Schmitt trigger](doc/img/ilorel_schmitt.png)
@@ -56,94 +56,80 @@ cell, the trim DAC and the output cell are not drawn and keep theirs.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.6 V reference; drives MOS gates only, and needs at least 10 pF of decoupling at the pin (the benches drive it from 10 kohm) |
-| EN | in | high runs the oscillator; low stops the oscillator, discharges C and holds CLK low; a forward-biased junction at the trigger's I0 switch still draws a small supply current (0.73 uA at typ, 5.7 uA at fast with 1.32 V and 85 C, at code 127: operating point of a scratch deck on this release's schematics) |
+| EN | in | high runs the oscillator; low stops the oscillator, discharges C and holds CLK low; a forward-biased junction at the trigger's I0 switch still draws a small supply current |
 | T0 to T6 | in | trim code, T0 the LSB; a higher code gives a higher frequency |
 | CLK | out | clock; the benches load it with the kit's sg13g2_buf_8 and 50 fF |
 
 ## Results
 
 The table below is from the schematics. The drawn cells' schematics carry no estimated wire loads
-(LVS takes no ideal elements); the other cells keep theirs. Each figure's run is named in the last
-column:
-
-- "this release": a `signoff run signoff/ilorel.toml` in session on the circuit of this release,
-  stopped once the codes, ends, trim and carries benches had ended, or, where it says so, a
-  `signoff sim signoff/ilorel.toml BENCH --corner CORNER` run on the same circuit;
-- "bbe9a04": the in-session CI run on commit bbe9a04 (2026-12-26), before the shunt and copy,
-  the timing capacitor and the DAC's complement fold were resized (design notes, Code 0 past 20
-  MHz at fast under mismatch with the drawn cells). Those rows were not run again on this release
-  before its CI run, which prints them; the clean clock and start-up settle figures there come
-  from `signoff sim` runs with the benches' tolerance of that release.
-
-Each run uses the row's own supply and temperature, and the mismatch figures are fixed-seed
-samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs, 1.08 V, 0 C) and fast (ff, bcs,
-1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C at each corner's process. Every row
-not met is listed, with its reason, in signoff/pending, and CI prints every row.
+(LVS takes no ideal elements); the other cells keep theirs. Unless the last column says otherwise,
+every figure comes from the whole `signoff run signoff/ilorel.toml` of an in-session CI run on
+commit bbe9a04 (2026-12-26), whose circuit is that of this release. That run stopped the clean
+clock and start-up settle benches at fast on "timestep too small"; their figures come from
+`signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs with the benches' tolerance of this
+release (design notes, Benches). Each run uses the row's own supply and temperature, and the
+mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs,
+1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C at
+each corner's process. Every row not met is listed, with its reason, in signoff/pending, and CI
+prints every row.
 
 | Row | Limit | typ | slow | fast | Bench and run |
 |---|---|---|---|---|---|
-| osc_typ: code 64 | 19 to 21 MHz | 19.12 | | | osc, this release (signoff sim, typ) |
-| osc: code 64 | 15 to 26 MHz | 19.12 | 14.63 (missed) | 21.70 | osc; typ this release (signoff sim), slow and fast bbe9a04 |
-| duty (codes 64 and 8) | 45 to 55 % | 48.22 to 48.45 | 49.07 to 49.17 | 48.24 to 48.57 | osc; typ this release (signoff sim), slow and fast bbe9a04 |
-| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0021 to 0.0046 | 0.0020 to 0.0022 | 0.0022 to 0.0072 | osc; typ this release (signoff sim), slow and fast bbe9a04 |
-| supply_current | at most 200 uA | 178.2 | | | osc, this release (signoff sim) |
-| range_low: code 0 | at most 20 MHz | 15.57 | 12.99 | 18.64 | codes, this release |
-| range_high: code 127 | at least 20 MHz | 23.27 | 19.42 (missed) | 27.83 | codes, this release |
-| step | at most 0.4 % | 0.328 | 0.338 | 0.329 | codes, this release |
-| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.16 to 19.26 | ends, this release |
-| range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.37 to 19.89 (missed) | | ends, this release |
-| step_mc: carries, 16 samples | at most 0.4 % | 0.290 to 0.381 | | | carries, this release |
-| trim_error | within 0.5 % | -0.128 (code 78) | -2.88 at code 127 (missed) | +0.068 (code 22) | trim, this release |
-| drift | within 2 % | -7.90 to +3.49 (missed) | -8.75 to +3.08 (missed) | -5.55 to +4.11 (missed) | trim, this release |
-| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 27 to 30 | | startup, bbe9a04 |
-| input_pm | at least 45 deg | 70.9 | 71.3 | 77.4 | input_loop, bbe9a04 |
-| bias_pm, bias_pm_mc: bias cell alone with stand-in loads, loop cut between vr and fb; higher than the margin inside the macro | at least 45 deg | 65.8 | 63.5; 16 samples 62.6 to 63.9 | 69.9 | bias_loop, bbe9a04 |
-| jitter (stretch) | at most 20 ps | 326 (missed) | 207 (missed) | 392 (missed) | noise, estimated from .noise, bbe9a04 |
-| startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle, signoff sim, bbe9a04 circuit |
-| schmitt_delay_change (project) | at most 0.16 ns | 1.23 (missed) | 2.91 (missed) | 0.89 (missed) | schmitt, bbe9a04 |
-| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a pulse on CLK before the clock starts (see below) | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim, bbe9a04 circuit |
+| osc_typ: code 64 | 19 to 21 MHz | 19.33 | | | osc |
+| osc: code 64 | 15 to 26 MHz | 19.33 | 14.63 (missed) | 21.70 | osc |
+| duty (codes 64 and 8) | 45 to 55 % | 49.00 to 49.32 | 49.07 to 49.17 | 48.24 to 48.57 | osc |
+| settle from 2 us (codes 64 and 8) | at most 1 % | 0.0015 to 0.0019 | 0.0020 to 0.0022 | 0.0022 to 0.0072 | osc |
+| supply_current | at most 200 uA | 178.6 | | | osc |
+| range_low: code 0 | at most 20 MHz | 15.59 | 12.72 | 19.13 | codes |
+| range_high: code 127 | at least 20 MHz | 23.82 | 19.38 (missed) | 29.18 | codes |
+| step | at most 0.4 % | 0.340 | 0.349 | 0.341 | codes |
+| range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.54 to 19.83 | ends |
+| range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.27 to 19.88 (missed) | | ends |
+| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.391 | | | carries |
+| trim_error | within 0.5 % | -0.123 (code 74) | -3.10 at code 127 (missed) | -0.073 (code 13) | trim |
+| drift | within 2 % | -6.35 to +1.31 (missed) | -8.85 to +2.51 (missed) | -9.65 to +1.99 (missed) | trim |
+| startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 27 to 30 | | startup |
+| input_pm | at least 45 deg | 70.9 | 71.3 | 77.4 | input_loop |
+| bias_pm, bias_pm_mc: bias cell alone with stand-in loads, loop cut between vr and fb; higher than the margin inside the macro | at least 45 deg | 65.8 | 63.5; 16 samples 62.6 to 63.9 | 69.9 | bias_loop |
+| jitter (stretch) | at most 20 ps | 326 (missed) | 207 (missed) | 392 (missed) | noise, estimated from .noise |
+| startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle, signoff sim on this release |
+| schmitt_delay_change (project) | at most 0.16 ns | 1.23 (missed) | 2.91 (missed) | 0.89 (missed) | schmitt |
+| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a pulse on CLK before the clock starts | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim on this release |
 | clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.060 | clean_clock, same runs |
 | clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same runs |
-| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop, dac_reg_loop, bbe9a04 |
-| dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle, bbe9a04 |
-| dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc, bbe9a04 |
+| dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop, dac_reg_loop |
+| dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle |
+| dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc |
 
-The clean clock holds on the 1 us supply ramp of its bench. At fast (ff, bcs, 1.32 V, 85 C),
-code 64, with VDD, VREF and EN rising together (EN tied high) in 10 ns or 100 ns, rdy rises while
-the bias is still off (pb at 1.18 V), since the ready comparator's tail is fed from nb, and CLK
-pulses before the clock starts. In scratch runs on this release's schematics (10 and 100 ns
-ramps), CLK went high for 28.5 and 29.0 ns, 73 and 150 ns into the ramp, then stayed low about
-190 ns before the clock started; earlier, while the rail was still below 0.5 V, it rose briefly
-above a tenth of the rail without reaching half of it (a runt). No
-specification row covers such a ramp (the start-up row is the 1 us ramp); this is a failing case
-of the design, not a figure of its rows.
-
-The drift at typ is worse than before the resizing (-6.35 to +1.31 %, bbe9a04), and better at fast
-(-9.65 to +1.99 %); the row's worst point over the three corners went from -9.65 % (fast) to
--8.75 % (slow).
-
-Drawn-cell figures (capacitance only), from the drawn cells' own configurations and from the
-macro with both cells extracted, on this release:
+Extracted figures (capacitance only) are not signed off yet; they come from the drawn cells' own
+configurations and from `signoff sim` runs of signoff/ilorel.toml with both cells' layout keys on
+commit f1a40df, before the DAC's fold change (design notes, Extracted trigger and the range at
+fast):
 
 | Figure | typ | slow | fast | Bench and run |
 |---|---|---|---|---|
-| tcap_c: capacitance at vcap (project row, 1.9 to 2.5 pF) | 2.12 | 2.31 | 1.93 | signoff run signoff/ilorel_tcap.toml |
-| schmitt_delay_sum: trigger alone (project row, at most 12.5 ns) | 5.26 | 10.81 | 4.31 | signoff run signoff/ilorel_schmitt.toml |
-| range_low_mc: code 0 under mismatch, both cells extracted, 16 samples | | | 18.23 to 19.76 MHz | signoff run signoff/ilorel_drawn.toml (listed in signoff/pending only because the other three cells have no layout) |
+| tcap_c: capacitance at vcap (project row, 1.9 to 2.5 pF) | 2.23 | 2.44 | 2.03 | signoff run signoff/ilorel_tcap.toml |
+| schmitt_delay_sum: trigger alone (project row, at most 12.5 ns) | 4.01 | 9.44 | 3.60 | signoff run signoff/ilorel_schmitt.toml |
+| code 64 with both cells extracted | 19.79 MHz | | | osc |
+| code 0 and code 127 with both cells extracted | 16.26, 23.96 MHz | | 20.11 (past 20 MHz), 29.79 MHz | codes |
+| code 0 under mismatch with both cells extracted | | | 20.20 to 21.03 MHz (10 samples) | ends |
+| range_low_mc on both cells extracted, 16 samples (commit 3f78a2e, whose circuit is this release's) | | | 18.79 to 20.58 MHz (missed) | signoff sim signoff/ilorel_drawn.toml ends --corner fast --samples 16 |
 
-The planted start-up fault (no_bias_startup) failed osc_typ in the CI run on bbe9a04, as it should. The
+At fast (ff, bcs, 1.32 V, 85 C), with VDD, VREF and EN rising together (EN tied high) in 100 ns or
+less, rdy rises while the bias is still off, since the ready comparator's tail is fed from nb, and
+CLK pulses before the clock starts. The clean clock rows hold on the 1 us supply ramp of their
+bench only; no specification row covers a faster ramp, and this is a failing case of the design.
+
+The planted start-up fault (no_bias_startup) failed osc_typ in the same CI run, as it should. The
 model, the trim logic, its co-simulation and its flow are not built yet, so their rows
 (model_match, model_trim, logic_bench, logic_reset, cosim, flow_setup, flow_hold, flow_violations)
 have no figure and stand in signoff/pending.
 
 ## CI time
 
-The macro with the drawn cells (signoff/ilorel_drawn.toml) adds its ends bench at fast, 16
-samples of the extracted cells: 1,768 s of wall time in the in-session run of this release, on a
-machine shared with the macro's own run, about 110 core-minutes. The in-session CI run on commit
-bbe9a04 took 3034 s on 8 cores (it ended with two benches stopped at fast, since mended), and the
-later CI run on commit 3f78a2e 3563 s. The run folders of bbe9a04 add up to about 359
-core-minutes, each run counted from
+The in-session CI run on commit bbe9a04 took 3034 s on 8 cores (it ended with two benches stopped
+at fast, since mended). Its run folders add up to about 359 core-minutes, each run counted from
 its first file to its last: carries 96 (16 samples, 359 s a run), ends 88 (32 samples, 165 s),
 codes 37 (3 runs, 737 s), trim 35 (3 corners), startup 28 (16 samples, 103 s), osc 27, clean_clock
 17, startup_settle 16, schmitt 14, and the block benches under 3 together; the planted fault's osc
