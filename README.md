@@ -128,8 +128,10 @@ have no figure and stand in signoff/pending.
 
 ## CI time
 
-The in-session CI run on commit bbe9a04 took 3034 s on 8 cores (it ended with two benches stopped
-at fast, since mended). Its run folders add up to about 359 core-minutes, each run counted from
+The macro with the drawn cells (signoff/ilorel_drawn.toml) adds its ends bench at fast, 16
+samples of the extracted cells, about 110 core-minutes (CPU time of a `signoff sim` of that bench
+on commit 3f78a2e). The in-session CI run on commit bbe9a04 took 3034 s on 8 cores (it ended with
+two benches stopped at fast, since mended). Its run folders add up to about 359 core-minutes, each run counted from
 its first file to its last: carries 96 (16 samples, 359 s a run), ends 88 (32 samples, 165 s),
 codes 37 (3 runs, 737 s), trim 35 (3 corners), startup 28 (16 samples, 103 s), osc 27, clean_clock
 17, startup_settle 16, schmitt 14, and the block benches under 3 together; the planted fault's osc
