@@ -95,7 +95,7 @@ prints every row.
 | jitter (stretch) | at most 20 ps | 326 (missed) | 207 (missed) | 392 (missed) | noise, estimated from .noise |
 | startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle, signoff sim on this release |
 | schmitt_delay_change (project) | at most 0.16 ns | 1.23 (missed) | 2.91 (missed) | 0.89 (missed) | schmitt |
-| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a pulse on CLK before the clock starts | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim on this release |
+| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a runt pulse on CLK before the clock starts | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim on this release |
 | clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.060 | clean_clock, same runs |
 | clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same runs |
 | dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop, dac_reg_loop |
@@ -115,11 +115,6 @@ fast):
 | code 0 and code 127 with both cells extracted | 16.26, 23.96 MHz | | 20.11 (past 20 MHz), 29.79 MHz | codes |
 | code 0 under mismatch with both cells extracted | | | 20.20 to 21.03 MHz (10 samples) | ends |
 | range_low_mc on both cells extracted, 16 samples (commit 3f78a2e, whose circuit is this release's) | | | 18.79 to 20.58 MHz (missed) | signoff sim signoff/ilorel_drawn.toml ends --corner fast --samples 16 |
-
-At fast (ff, bcs, 1.32 V, 85 C), with VDD, VREF and EN rising together (EN tied high) in 100 ns or
-less, rdy rises while the bias is still off, since the ready comparator's tail is fed from nb, and
-CLK pulses before the clock starts. The clean clock rows hold on the 1 us supply ramp of their
-bench only; no specification row covers a faster ramp, and this is a failing case of the design.
 
 The planted start-up fault (no_bias_startup) failed osc_typ in the same CI run, as it should. The
 model, the trim logic, its co-simulation and its flow are not built yet, so their rows
