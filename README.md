@@ -123,6 +123,15 @@ have no figure and stand in signoff/pending.
 
 ## CI time
 
+The last full CI run, `.ci/run` on a clean clone of commit 74d3863 with an empty HOME (the release
+differs from it only in this paragraph), exited 0 in 7,695 s on 8 cores. Its run folders add up to
+about 900 core-minutes, each run counted from its first file to its last: carries 205, ends 182,
+the drawn cells' ends 138, codes 68, trim 66, startup 59, osc 56, clean_clock 52, startup_settle
+44, schmitt 26, the block benches under 6 together. The same benches took 1.9 to 2.1 times their
+cost in the run on commit bbe9a04 below (carries 205 against 96, ends 182 against 88) on the same
+circuit, so each simulation ran about twice as slowly on the machine of this run. Either way the
+run is well above the 200 core-minutes aimed at (signoff/pending).
+
 The macro with the drawn cells (signoff/ilorel_drawn.toml) adds its ends bench at fast, 16
 samples of the extracted cells, about 110 core-minutes (CPU time of a `signoff sim` of that bench
 on commit 3f78a2e). The in-session CI run on commit bbe9a04 took 3034 s on 8 cores (it ended with
