@@ -64,11 +64,9 @@ trim DAC and the output cell are not drawn and keep theirs.
 
 The table below is from the schematics. The drawn cells' schematics carry no estimated wire loads
 (LVS takes no ideal elements); the other cells keep theirs. Unless the last column says otherwise,
-every figure comes from the whole `signoff run signoff/ilorel.toml` of an in-session CI run on
-commit bbe9a04 (2026-12-26), whose circuit is that of this release. That run stopped the clean
-clock and start-up settle benches at fast on "timestep too small"; their figures come from
-`signoff sim signoff/ilorel.toml BENCH --corner CORNER` runs with the benches' tolerance of this
-release (design notes, Benches). Each run uses the row's own supply and temperature, and the
+every figure comes from the whole `signoff run signoff/ilorel.toml` of the CI run on commit
+74d3863 (`.ci/run` on a clean clone with an empty HOME, 2026-12-27), whose circuit, benches and
+configurations are those of this release. Each run uses the row's own supply and temperature, and the
 mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs,
 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C at
 each corner's process. Every row not met is listed, with its reason, in signoff/pending, and CI
@@ -93,19 +91,19 @@ prints every row.
 | input_pm | at least 45 deg | 70.9 | 71.3 | 77.4 | input_loop |
 | bias_pm, bias_pm_mc: bias cell alone with stand-in loads, loop cut between vr and fb; higher than the margin inside the macro | at least 45 deg | 65.8 | 63.5; 16 samples 62.6 to 63.9 | 69.9 | bias_loop |
 | jitter (stretch) | at most 20 ps | 326 (missed) | 207 (missed) | 392 (missed) | noise, estimated from .noise |
-| startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle, signoff sim on this release |
+| startup_settle (project) | at most 1 % | 0.0090 | 0.0042 | 0.0031 | startup_settle |
 | schmitt_delay_change (project) | at most 0.16 ns | 1.23 (missed) | 2.91 (missed) | 0.89 (missed) | schmitt |
-| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a runt pulse on CLK before the clock starts | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock, signoff sim on this release |
+| clean_clock_phase (project): on a 1 us supply ramp; failing case: at fast, a supply ramp of 100 ns or less with EN tied high puts a runt pulse on CLK before the clock starts | at least 12.5 ns | 21.34 | 28.80 | 19.03 | clean_clock |
 | clean_clock_off (project) | within 60 mV | 0.064 | 0.108 | 0.060 | clean_clock, same runs |
 | clean_clock_partial (project) | none | 0 | 0 | 0 | clean_clock, same runs |
 | dac_line_pm, dac_reg_pm (project) | at least 45 deg | 84.6, 56.1 | 84.2, 55.9 | 86.0, 57.2 | dac_line_loop, dac_reg_loop |
 | dac_supply (project) | at most 20 uA | 17.77 | | | dac_settle |
 | dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc |
 
-Extracted figures (capacitance only) are not signed off yet; they come from the drawn cells' own
-configurations and from `signoff sim` runs of signoff/ilorel.toml with both cells' layout keys on
-commit f1a40df, before the DAC's fold change (design notes, Extracted trigger and the range at
-fast):
+Extracted figures (capacitance only) are not signed off yet. The rows that name a configuration
+come from the same CI run on commit 74d3863; the three rows between them come from `signoff sim`
+runs of signoff/ilorel.toml with both cells' layout keys on commit f1a40df, before the DAC's fold
+change (design notes, Extracted trigger and the range at fast):
 
 | Figure | typ | slow | fast | Bench and run |
 |---|---|---|---|---|
@@ -114,7 +112,7 @@ fast):
 | code 64 with both cells extracted | 19.79 MHz | | | osc |
 | code 0 and code 127 with both cells extracted | 16.26, 23.96 MHz | | 20.11 (past 20 MHz), 29.79 MHz | codes |
 | code 0 under mismatch with both cells extracted | | | 20.20 to 21.03 MHz (10 samples) | ends |
-| range_low_mc on both cells extracted, 16 samples (commit 3f78a2e, whose circuit is this release's) | | | 18.79 to 20.58 MHz (missed) | signoff sim signoff/ilorel_drawn.toml ends --corner fast --samples 16 |
+| range_low_mc on both cells extracted, 16 samples | | | 18.79 to 20.58 MHz (missed) | signoff run signoff/ilorel_drawn.toml |
 
 The planted start-up fault (no_bias_startup) failed osc_typ in the same CI run, as it should. The
 model, the trim logic, its co-simulation and its flow are not built yet, so their rows
@@ -123,8 +121,8 @@ have no figure and stand in signoff/pending.
 
 ## CI time
 
-The last full CI run, `.ci/run` on a clean clone of commit 74d3863 with an empty HOME (the release
-differs from it only in this paragraph), exited 0 in 7,695 s on 8 cores. Its run folders add up to
+The CI run on commit 74d3863, `.ci/run` on a clean clone with an empty HOME (the release differs
+from that commit in documents and pending reasons only), exited 0 in 7,695 s on 8 cores. Its run folders add up to
 about 900 core-minutes, each run counted from its first file to its last: carries 205, ends 182,
 the drawn cells' ends 138, codes 68, trim 66, startup 59, osc 56, clean_clock 52, startup_settle
 44, schmitt 26, the block benches under 6 together. The same benches took 1.9 to 2.1 times their
