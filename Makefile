@@ -61,8 +61,6 @@ test: netlists layout
 STEPS := $(PYTHON) scripts/code_steps.py
 stimuli:
 	$(STEPS) 0,1,2,3,4,7,8,15,16,31,32,63,64,126,127 0,2.0,2.8,3.6,4.4,5.2,6.0,6.8,7.6,8.4,9.2,10.0,10.8,11.6,12.8 "codes bench trim bits" > benches/codes_bits.spice
-	$(STEPS) 15,16,31,32,63,64 0,2.0,2.8,4.0,4.8,6.0 "carries bench trim bits" > benches/carries_bits.spice
-	$(STEPS) 0,127 0,2.0 "ends bench trim bits" > benches/ends_bits.spice
 
 # design review runs and crossings, recorded in doc/review_runs.rst whether they pass or fail
 review: netlists

@@ -983,13 +983,43 @@ Clean clock and start-up settle benches stopped at fast with a loose tolerance
    clock at fast 19.03 ns, 0.060 mV, no partial pulse; start-up settle at fast 0.0031 %), so the
    benches no longer loosen the tolerance.
 
-Range benches from the running macro's operating point not kept
+Range benches from the running macro's operating point, first try
    The ends and carries benches were moved to start from the operating point of the running macro
    (benches/running_start.spice, no transient fallback), which cut about a third of each run.
    Each then lost a sample to that operating point: the ends bench at fast with both drawn cells
    extracted (sample 9, commit f1a40df), and the carries bench at typ with the DAC's folds at 1.08
-   times (sample 3, no operating point after gmin and source stepping). Both start from EN low
-   again, whose operating point every sample has found, and keep the waits of the codes bench.
+   times (sample 3, no operating point after gmin and source stepping). Both went back to a start
+   from EN low, whose operating point every sample has found, and kept the waits of the codes
+   bench.
+
+CI past its 7,200 s limit
+   The CI run of the submitted tree on commit 506a34d did not finish within the 7,200 s that CI
+   allows; in-session runs of the same circuit and benches took 7,695 and 8,699 s, about 900
+   core-minutes, twice what the same benches took on commit bbe9a04, so the machine had become
+   slower. The mismatch benches carried most of it: 32 runs of the ends bench at 3.2 us each, 16
+   more on the drawn cells, and 16 runs of the carries bench at 6.8 us. Wider time-step limits were
+   tried on single decks and not kept: a 1 ns limit stopped the ends deck at slow with "timestep
+   too small" at vref during the bias start-up, and a 0.2 ns limit took 24 % fewer time points but
+   no less time. Fixed in the benches, with the circuit unchanged:
+
+   - The ends bench (scripts/ends_bench.py, a command bench) runs only the end that its corner
+     judges: code 0 at fast and code 127 at slow. Each run starts from the running macro's
+     operating point with its code applied and is measured over rising edges 13 to 17, 1.1 us in
+     all; where that operating point fails, it starts again from EN low as the old deck did,
+     reaching code 127 from code 0 at 2.0 us. Code 127 applied from the start and measured 1.55 us
+     after EN low was tried as the fallback and read 0.3 % above its settled value at slow
+     (19.2514 against 19.1876 MHz on sample 1), so it is not used.
+   - The carries bench (scripts/carries_bench.py) starts the same way at code 15, measured over
+     rising edges 13 to 17, and keeps the codes bench's waits after each step; it falls back to
+     the old start from EN low.
+
+   On the 16 samples at fast, at slow and on the drawn cells at fast (``signoff sim`` of the ends
+   bench on each, schematic and drawn configurations), every sample read within 0.003 % of the CI
+   run on commit 74d3863 at fast and on the drawn cells, and 0.003 to 0.009 % higher at slow,
+   where the old deck measured code 127 only 0.75 us after its jump from code 0. Sample 7 at slow
+   found no operating point from the running preset and ran from EN low, reading as the old deck.
+   A run took 98 to 127 s of CPU from the preset (261 s for sample 7), against 271 s for the old
+   deck on sample 1 at slow, each beside other runs on the same machine.
 
 Osc bench at fast stopped with "timestep too small"
    The second enable transient (code 8) at the fast corner stopped at 3.9 us, with the reference

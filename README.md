@@ -65,8 +65,10 @@ trim DAC and the output cell are not drawn and keep theirs.
 The table below is from the schematics. The drawn cells' schematics carry no estimated wire loads
 (LVS takes no ideal elements); the other cells keep theirs. Unless the last column says otherwise,
 every figure comes from the whole `signoff run signoff/ilorel.toml` of the CI run on commit
-74d3863 (`.ci/run` on a clean clone with an empty HOME, 2026-12-27), whose circuit, benches and
-configurations are those of this release. Each run uses the row's own supply and temperature, and the
+74d3863 (`.ci/run` on a clean clone with an empty HOME, 2026-12-27), whose circuit is that of this
+release. The ends and carries benches have changed since (CI time, below); `signoff sim` of each on
+its 16 samples with this release's benches read the range_low_mc, range_high_mc and step_mc rows
+and range_low_mc on the drawn cells to the precision shown (step_mc 0.308 to 0.390). Each run uses the row's own supply and temperature, and the
 mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs,
 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C at
 each corner's process. Every row not met is listed, with its reason, in signoff/pending, and CI
@@ -206,7 +208,7 @@ You need ngspice 45, xschem, Python 3 with pytest and the klayout module, the IH
 | `make test` | what CI runs: netlists, the layout, the pytest suite, `make rules` on each drawn cell, `signoff run` on each drawn cell's configuration (signoff/ilorel_tcap.toml, signoff/ilorel_schmitt.toml), on the macro with the drawn cells (signoff/ilorel_drawn.toml) and on signoff/ilorel.toml whole, then prints signoff/pending |
 | `make layout` | draws the timing capacitor and the Schmitt trigger from the kit's PCells with scripts/draw_core.py into build/gds (a few seconds; the GDS is not committed) |
 | `make pictures` | renders doc/img/ilorel_tcap.png and doc/img/ilorel_schmitt.png from the drawn cells (scripts/layout_png.py) |
-| `make stimuli` | types out the trim-bit sources of the range benches (benches/*_bits.spice) |
+| `make stimuli` | types out the trim-bit sources of the codes bench (benches/codes_bits.spice); the ends and carries benches type out their own from scripts/ends_bench.py and scripts/carries_bench.py |
 | `make review` or `make crossings` | runs the design review benches at the corners, temperatures and supplies of the review, and each block's shortest bench at the crossings of review/crossings.toml (slow with a high supply, fast and hot with a low supply, slow transistors with fast passives and the reverse), and writes Design review runs (doc/review_runs.rst), failures included |
 | `make shares` | trims at each corner and measures each block's share of the drift at 85 C with 1.08 V and at 0 C with 1.32 V (scripts/drift_shares.py), and writes Drift shares (doc/drift_shares.rst); about 33 settled points a corner |
 | `make rules GDS=FILE CELL=NAME` | measures the kit's LU.b and wide-metal spacings (M1.e, M1.f, M2.e to M5.f, TM2.bR) on one cell of a GDS file with scripts/layout_rules.py in `$PYTHON_EXE`, which needs the klayout Python module; prints one `rules.NAME = COUNT` figure a rule and each violation's place, and fails on any violation or on an input it can't read |
