@@ -1019,7 +1019,10 @@ CI past its 7,200 s limit
    where the old deck measured code 127 only 0.75 us after its jump from code 0. Sample 7 at slow
    found no operating point from the running preset and ran from EN low, reading as the old deck.
    A run took 98 to 127 s of CPU from the preset (261 s for sample 7), against 271 s for the old
-   deck on sample 1 at slow, each beside other runs on the same machine.
+   deck on sample 1 at slow, each beside other runs on the same machine. The CI run on commit
+   f59ad6b then exited 0 in 5,254 s on 8 cores, about 590 core-minutes (ends 57 against 182,
+   the drawn cells' ends 38 against 138, carries 146 against 205 in the CI run on commit
+   74d3863), with every other figure as before; sample 7 at slow again ran from EN low.
 
 Osc bench at fast stopped with "timestep too small"
    The second enable transient (code 8) at the fast corner stopped at 3.9 us, with the reference

@@ -77,10 +77,10 @@ table.
      - CI time underestimated.
      - Low
      - Bench costs measured and the table corrected.
-     - CI time table in the README. State: trim points now start from the running macro's
-       operating point with no transient fallback (about 47 core-minutes for the three corners),
-       and the carries bench starts likewise; the whole run is still estimated above 200
-       core-minutes. Open.
+     - CI time table in the README. State: trim points and the ends and carries benches start
+       from the running macro's operating point, and the ends bench runs only the end that its
+       corner judges; the CI run on commit f59ad6b took 5,254 s on 8 cores, about 590
+       core-minutes, still above the 200 core-minutes aimed at. Open.
    * - R10
      - Timing capacitor sized without the trigger delay.
      - Medium

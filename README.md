@@ -65,10 +65,10 @@ trim DAC and the output cell are not drawn and keep theirs.
 The table below is from the schematics. The drawn cells' schematics carry no estimated wire loads
 (LVS takes no ideal elements); the other cells keep theirs. Unless the last column says otherwise,
 every figure comes from the whole `signoff run signoff/ilorel.toml` of the CI run on commit
-74d3863 (`.ci/run` on a clean clone with an empty HOME, 2026-12-27), whose circuit is that of this
-release. The ends and carries benches have changed since (CI time, below); `signoff sim` of each on
-its 16 samples with this release's benches read the range_low_mc, range_high_mc and step_mc rows
-and range_low_mc on the drawn cells to the precision shown (step_mc 0.308 to 0.390). Each run uses the row's own supply and temperature, and the
+f59ad6b (`.ci/run` on a clean clone with an empty HOME, 2026-12-27), whose circuit, benches and
+configurations are those of this release. It read every figure as the CI run on commit 74d3863 on
+the same circuit did, but for the three rows of the ends and carries benches, whose start changed
+(CI time, below), and there only in the last digits: step_mc 0.308 to 0.390 against 0.308 to 0.391. Each run uses the row's own supply and temperature, and the
 mismatch figures are fixed-seed samples. The corners are typ (tt, 1.2 V, 27 C), slow (ss, wcs,
 1.08 V, 0 C) and fast (ff, bcs, 1.32 V, 85 C); the range and trim rows run at 1.2 V and 27 C at
 each corner's process. Every row not met is listed, with its reason, in signoff/pending, and CI
@@ -86,7 +86,7 @@ prints every row.
 | step | at most 0.4 % | 0.340 | 0.349 | 0.341 | codes |
 | range_low_mc: code 0, 16 samples | at most 20 MHz | | | 18.54 to 19.83 | ends |
 | range_high_mc: code 127, 16 samples | at least 20 MHz | | 18.27 to 19.88 (missed) | | ends |
-| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.391 | | | carries |
+| step_mc: carries, 16 samples | at most 0.4 % | 0.308 to 0.390 | | | carries |
 | trim_error | within 0.5 % | -0.123 (code 74) | -3.10 at code 127 (missed) | -0.073 (code 13) | trim |
 | drift | within 2 % | -6.35 to +1.31 (missed) | -8.85 to +2.51 (missed) | -9.65 to +1.99 (missed) | trim |
 | startup: cycles from 3 to 5 us, 16 samples | at least 20 | | 27 to 30 | | startup |
@@ -103,7 +103,7 @@ prints every row.
 | dac_compliance (project) | at most 0.2 % | 0.16 | 0.19 | 0.17 | dac_dc |
 
 Extracted figures (capacitance only) are not signed off yet. The rows that name a configuration
-come from the same CI run on commit 74d3863; the three rows between them come from `signoff sim`
+come from the same CI run on commit f59ad6b; the three rows between them come from `signoff sim`
 runs of signoff/ilorel.toml with both cells' layout keys on commit f1a40df, before the DAC's fold
 change (design notes, Extracted trigger and the range at fast):
 
@@ -123,71 +123,41 @@ have no figure and stand in signoff/pending.
 
 ## CI time
 
-The CI run on commit 74d3863, `.ci/run` on a clean clone with an empty HOME (the release differs
-from that commit in documents and pending reasons only), exited 0 in 7,695 s on 8 cores. Its run folders add up to
-about 900 core-minutes, each run counted from its first file to its last: carries 205, ends 182,
-the drawn cells' ends 138, codes 68, trim 66, startup 59, osc 56, clean_clock 52, startup_settle
-44, schmitt 26, the block benches under 6 together. The same benches took 1.9 to 2.1 times their
-cost in the run on commit bbe9a04 below (carries 205 against 96, ends 182 against 88) on the same
-circuit, so each simulation ran about twice as slowly on the machine of this run. Either way the
-run is well above the 200 core-minutes aimed at (signoff/pending).
+CI allows a run 7,200 s. The CI run of commit 506a34d did not finish within it: in-session runs
+of that circuit and its benches had taken 7,695 s (commit 74d3863) and 8,699 s (commit 506a34d)
+on 8 cores, about 900 core-minutes, twice what the same benches took on commit bbe9a04 (3,034 s,
+about 359 core-minutes), so the machine had become slower (design notes, CI past its 7,200 s
+limit). The circuit is unchanged since. The ends bench (scripts/ends_bench.py) now runs only the
+end that its corner judges, code 0 at fast and code 127 at slow, and both it and the carries
+bench (scripts/carries_bench.py) start from the operating point of the running macro
+(benches/running_start.spice), as the trim points do, and start again from EN low where that
+operating point fails. In the run below, of the 64 ends and carries runs, only sample 7 of the ends bench at slow
+found no such operating point and ran from EN low.
 
-The macro with the drawn cells (signoff/ilorel_drawn.toml) adds its ends bench at fast, 16
-samples of the extracted cells, about 110 core-minutes (CPU time of a `signoff sim` of that bench
-on commit 3f78a2e). The in-session CI run on commit bbe9a04 took 3034 s on 8 cores (it ended with
-two benches stopped at fast, since mended). Its run folders add up to about 359 core-minutes, each run counted from
-its first file to its last: carries 96 (16 samples, 359 s a run), ends 88 (32 samples, 165 s),
-codes 37 (3 runs, 737 s), trim 35 (3 corners), startup 28 (16 samples, 103 s), osc 27, clean_clock
-17, startup_settle 16, schmitt 14, and the block benches under 3 together; the planted fault's osc
-run is not counted. The clean clock and start-up settle benches now run at a tighter tolerance and
-take longer. The whole run is thus still about 1.8 times the 200 core-minutes aimed at
-(signoff/pending). The estimates below were made on an earlier circuit.
+The CI run on commit f59ad6b (`.ci/run` on a clean clone with an empty HOME, the release differs
+from it in documents and pending reasons only) exited 0 in 5,254 s on 8 cores: 336 s for the
+macro with the drawn cells, 4,493 s for the rows of signoff/ilorel.toml and 334 s for its planted
+fault. Its run folders add up to about 590 core-minutes, each run counted from its first file to
+its last:
 
-The costs below are core-seconds a run (time from a run's deck to its last file). The column
-before is from the run folders of the CI run above on 8 cores, for the benches that ran before it
-was stopped. The column after is from `signoff sim` runs of the named bench on this release's
-circuit, one run at a time on a shared 8-core machine that other work kept loaded (load 8 to 11),
-so a run took longer there than in CI; where a bench changed, the old and the new deck were run
-on the same machine and samples, and the new cost below is the CI cost scaled by their ratio. The
-whole `signoff run` was not run after these changes.
+| Bench | Runs | CI run on commit 74d3863 | CI run on commit f59ad6b |
+|---|---|---|---|
+| carries | 16 samples at typ | 205 | 146 |
+| ends | 16 samples at fast, 16 at slow | 182 | 57 |
+| ends, drawn cells (signoff/ilorel_drawn.toml) | 16 samples at fast | 138 | 38 |
+| codes | 3 corners | 68 | 59 |
+| trim | 3 corners, 15 points each | 66 | 55 |
+| startup | 16 samples at slow | 59 | 57 |
+| osc | 3 corners | 56 | 54 |
+| clean_clock | 3 corners | 52 | 51 |
+| startup_settle | 3 corners | 44 | 42 |
+| schmitt | 3 corners | 26 | 25 |
 
-| Bench | Runs | Before: core-seconds a run | After: core-seconds a run | Core-minutes before | Core-minutes after |
-|---|---|---|---|---|---|
-| trim | 3 corners, 15 points each | about 2,100 so far (stopped after 10 to 13 points) | about 930 (CPU of its points) | 104 so far | 47 |
-| ends | 16 samples at fast, 16 at slow | 167 | 167 (unchanged) | 89 | 89 |
-| carries | 16 samples at typ | 207 | 207 (back to the start from EN low) | 55 | 55 |
-| codes | 3 corners | 728 | 728 (unchanged) | 36 | 36 |
-| startup | 16 samples at slow | not read | about 125 (unchanged) | about 33 | about 33 |
-
-Trim: each point now starts from the operating point of the running macro
-(benches/running_start.spice) with ngspice's transient fallback turned off, so every point of
-the three corners found its operating point at once (design notes, Enable and output). Each
-corner ran 15 points: typ at 59.9 s of CPU a point on average (976 s from deck to last file), slow
-at 64.6 s (1,045 s; code 64 there needs the 1.2 us rerun) and fast at 61.9 s (1,001 s); before, a
-point whose operating point failed cost 470 to 930 s. The corners still run one after another
-inside the bench, so its wall time is about 17 minutes a corner.
-
-Ends: a deck that ran code 0 and code 127 each from that operating point (2.0 us in place of
-3.2 us) read within 0.006 % of the old deck on samples 1 and 2 at fast and slow, took 653 s
-against 906 s for those four runs, and found every operating point on the 16 samples at slow,
-but at fast the operating point of code 127 failed on samples 6 and 8, so it was not kept
-(design notes, Enable and output).
-
-Carries: a deck that started from that operating point at code 15 and stepped to code 16 at 1 us
-read every code within 0.002 % of the old deck on samples 1 and 2 and took about 15 % less, but
-once the DAC's folds ran 1.08 times their plain ratios it found no operating point on sample 3 at
-typ, so the bench starts from EN low again (design notes, Range benches from the running macro's
-operating point not kept).
-
-Codes, startup and the other benches are unchanged. Stopping the start-up bench at 5.0 us in
-place of 5.5 us counted the same cycles on samples 1 and 2 (29 and 28) and saved about 6 % a run,
-but every run then ends on a failed measure; not kept. Samples 1 and 2 of the start-up bench took
-163 and 180 s here, about 125 s in CI at the ratio that the ends bench showed between this
-machine and CI (226 s against 167 s). The five benches of the table come to about 260
-core-minutes after the changes, against 317 before with the trim bench only partly run (its
-stopped corners had spent 104 core-minutes on 10 to 13 of their 15 points). The rest of the run
-(osc, clean_clock, startup_settle, the fault's osc run, and the block benches) was not timed
-here, so the whole run is still above the 200 core-minutes aimed at (signoff/pending).
+Core-minutes; the planted fault's osc run is not counted. The benches that did not change took 2
+to 17 % less in the later run, so part of the gain is the machine's. The whole run is still above
+the 200 core-minutes and the 30 minutes aimed at (signoff/pending): the four mismatch rows alone
+need 64 runs of the whole macro, and a corner run of codes, osc, clean_clock, startup_settle or
+trim takes 13 to 22 minutes.
 
 ## Sign-off
 
